@@ -1,0 +1,43 @@
+# colnotch build, benches and sign-off
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SEQ_SPICE := build/seq/colnotch_seq.spice
+export TMPDIR := /tmp
+
+.PHONY: all build seq generated test pytest signoff pending clean
+
+# build, then the step bench at tt
+all: build
+	signoff sim signoff/colnotch.toml step --corner tt
+
+build: seq
+
+seq: $(SEQ_SPICE)
+
+build/seq/colnotch_seq.json: rtl/colnotch_seq.sv syn/seq.ys
+	mkdir -p build/seq
+	yosys -q -s syn/seq.ys
+
+$(SEQ_SPICE): build/seq/colnotch_seq.json colnotch/seqnet.py
+	$(PYTHON) -m colnotch.seqnet $< $@
+
+# committed generated files: capacitor table and core netlist
+generated:
+	$(PYTHON) -m colnotch.calc
+	$(PYTHON) -m colnotch.corenet
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; SIGNOFF OPEN passes only while each miss is listed in signoff/pending
+signoff: build
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: build pytest pending signoff
+
+clean:
+	rm -rf build

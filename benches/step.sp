@@ -1,0 +1,62 @@
+colnotch step response against the difference equation of its capacitors
+* A 1.2 V differential step enters in the middle of p1 of cycle 30 and is held 200 cycles.
+* The post script samples the output at the end of every p2 and compares it with the
+* ideal response of the capacitors that this run's ngspice reports.
+
+.param vdd=1.8
+.param period=7.8125u
+.param tstep={30*period + period/4}
+.param tend={232*period}
+.param swing=0.3
+
+.include ../ip/colnotch.spice
+
+* supplies and references
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+ibias vdd ibias 10u
+vvcm vcm_src 0 {vdd/2}
+rvcm vcm_src vcm 100
+
+* clock and enable, through the driving pad's resistance
+vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 1u 0 1.005u {vdd})
+ren en_src en 1k
+
+* input step from a 1 kOhm source
+vinp inp_src 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+20n} {vdd/2+swing})
+vinn inn_src 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+20n} {vdd/2-swing})
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+xdut vdd vss ibias vcm en clk inp inn outp outn colnotch
+
+* ADC sampling capacitors
+cadcp outp 0 2p
+cadcn outn 0 2p
+
+.save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(inp) v(inn) i(vsup)
+.tran 20n {tend} 0 50n
+
+.meas tran isupply avg i(vsup) from={tstep} to={tend}
+.meas tran power_mw param='-isupply*vdd*1000'
+.meas tran out1_max max v(xdut.o1p,xdut.o1n) from={tstep} to={tend}
+.meas tran out1_min min v(xdut.o1p,xdut.o1n) from={tstep} to={tend}
+.meas tran out2_max max v(outp,outn) from={tstep} to={tend}
+.meas tran out2_min min v(outp,outn) from={tstep} to={tend}
+.meas tran out1_peak_v param='max(abs(out1_max),abs(out1_min))'
+.meas tran out2_peak_v param='max(abs(out2_max),abs(out2_min))'
+
+.meas tran period_s param='period'
+.meas tran step_time_s param='tstep'
+
+* quit ends the batch run here, so that ngspice does not run the transient a second time
+.control
+run
+show c : capacitance > capacitors.txt
+wrdata step.dat v(outp)-v(outn) v(inp)-v(inn)
+quit
+.endc
+
+.end
