@@ -14,8 +14,11 @@ build: seq
 
 seq: $(SEQ_SPICE)
 
+LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
 build/seq/colnotch_seq.json: rtl/colnotch_seq.sv syn/seq.ys
 	mkdir -p build/seq
+	ln -sf $(LIBERTY_TT) build/seq/sky130_fd_sc_hd__tt_025C_1v80.lib
 	yosys -q -s syn/seq.ys
 
 $(SEQ_SPICE): build/seq/colnotch_seq.json colnotch/seqnet.py

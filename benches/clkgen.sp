@@ -13,19 +13,20 @@ colnotch_clkgen bench: phase timing, edges and supply current
 Vdd vdd 0 {vdd}
 Vclk clk_source 0 pulse(0 {vdd} {tstart} 5n 5n {per/2-5n} {per})
 Rclk clk_source clk 1k
-Vrun run 0 pwl(0 0 {trun} 0 {trun+1n} {vdd})
+Vrun run_source 0 pwl(0 0 {trun} 0 {trun+1n} {vdd})
+Rrun run_source run 1k
 
 XDUT vdd 0 clk run p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n colnotch_clkgen
 
-* Switch gates and wiring
-C1 p1 0 1p
-C2 p1_n 0 1p
-C3 p1d 0 1p
-C4 p1d_n 0 1p
-C5 p2 0 1p
-C6 p2_n 0 1p
-C7 p2d 0 1p
-C8 p2d_n 0 1p
+* Switch gates and wiring, 1 pF and 150 fF a phase
+C1 p1 0 1.15p
+C2 p1_n 0 1.15p
+C3 p1d 0 1.15p
+C4 p1d_n 0 1.15p
+C5 p2 0 1.15p
+C6 p2_n 0 1.15p
+C7 p2d 0 1.15p
+C8 p2d_n 0 1.15p
 
 .save v(p1) v(p1_n) v(p1d) v(p1d_n) v(p2) v(p2_n) v(p2d) v(p2d_n) i(Vdd)
 .tran 0.1n {tstop}
@@ -95,6 +96,7 @@ C8 p2d_n 0 1p
 .control
 set num_threads=1
 run
+quit
 .endc
 
 .end

@@ -1,15 +1,16 @@
 colnotch step response against the difference equation of its capacitors
-* A 1.2 V differential step enters in the middle of p1 of cycle 30 and is held 200 cycles.
+* A 1.2 V differential step (0.6 V a side) enters in the middle of p1 of cycle 30 and is held 200 cycles.
 * The post script samples the output at the end of every p2 and compares it with the
-* ideal response of the capacitors that this run's ngspice reports.
+* ideal response of the core's MIM devices as this run's ngspice evaluates them.
 
 .param vdd=1.8
 .param period=7.8125u
 .param tstep={30*period + period/4}
 .param tend={232*period}
-.param swing=0.3
+.param swing=0.6
 
 .include ../ip/colnotch.spice
+.include ../benches/core_capacitors.inc
 
 * supplies and references
 vsup vdd 0 {vdd}
@@ -37,25 +38,17 @@ cadcp outp 0 2p
 cadcn outn 0 2p
 
 .save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(inp) v(inn) i(vsup)
-.tran 20n {tend} 0 50n
+.tran 20n {tend} 0 200n
 
 .meas tran isupply avg i(vsup) from={tstep} to={tend}
 .meas tran power_mw param='-isupply*vdd*1000'
-.meas tran out1_max max v(xdut.o1p,xdut.o1n) from={tstep} to={tend}
-.meas tran out1_min min v(xdut.o1p,xdut.o1n) from={tstep} to={tend}
-.meas tran out2_max max v(outp,outn) from={tstep} to={tend}
-.meas tran out2_min min v(outp,outn) from={tstep} to={tend}
-.meas tran out1_peak_v param='max(abs(out1_max),abs(out1_min))'
-.meas tran out2_peak_v param='max(abs(out2_max),abs(out2_min))'
-
 .meas tran period_s param='period'
 .meas tran step_time_s param='tstep'
 
 * quit ends the batch run here, so that ngspice does not run the transient a second time
 .control
 run
-show c : capacitance > capacitors.txt
-wrdata step.dat v(outp)-v(outn) v(inp)-v(inn)
+wrdata step.dat v(outp)-v(outn) v(inp)-v(inn) v(xdut.o1p)-v(xdut.o1n)
 quit
 .endc
 

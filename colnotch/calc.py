@@ -108,8 +108,10 @@ def loop_coefficients(caps):
 
 
 def pole_frequency_q(poles, clock=CLOCK):
-    """Corner (Hz) and Q of a complex z-plane pole, mapped back by s = ln(z) / T."""
-    z = complex(np.atleast_1d(poles)[0])
+    """Corner (Hz) and Q of a complex z-plane pole pair, mapped back by s = ln(z) / T."""
+    z = complex(max(np.atleast_1d(poles), key=lambda pole: complex(pole).imag))
+    if z.imag <= 0:
+        raise ValueError(f"poles {np.atleast_1d(poles)} hold no complex pair, so no corner or Q")
     s = cmath.log(z) * clock
     return abs(s) / (2 * math.pi), abs(s) / (-2 * s.real)
 
@@ -213,16 +215,31 @@ def node_error(cf, cx, inputs, gain):
     return 1 - cf / (cf + load / gain)
 
 
-def node_errors(caps, gain1, gain2, strays=Strays()):
-    """(eps1, eps2) of the two summing nodes; I counts as node 2's unswitched load."""
+def nodes(caps, strays=Strays()):
+    """(cf, cx, inputs) of s1 and s2. The hold switch's junction and, on s2, I are the
+    unswitched load; every switched input brings its own node-side junction."""
     s = strays
     cx1 = s.amplifier + (s.switches1 - 2) * s.junction
     cx2 = s.amplifier + (s.switches2 - 2) * s.junction + caps["I"]
-    eps1 = node_error(caps["D"], cx1, [(caps["C"], s.plate, s.junction),
-                                       (caps["G"], s.plate, s.junction)], gain1)
-    eps2 = node_error(caps["B"], cx2, [(caps["A"], s.plate, s.junction),
-                                       (caps["E"], s.plate, s.junction)], gain2)
-    return eps1, eps2
+    return ((caps["D"], cx1, [(caps["C"], s.plate, s.junction),
+                              (caps["G"], s.plate, s.junction)]),
+            (caps["B"], cx2, [(caps["A"], s.plate, s.junction),
+                              (caps["E"], s.plate, s.junction)]))
+
+
+def node_load(cf, cx, inputs):
+    """Everything on a summing node in the transfer phase, in units of its feedback capacitor."""
+    return (cf + cx + sum(cs + cp + cj for cs, cp, cj in inputs)) / cf
+
+
+def node_loads(caps, strays=Strays()):
+    return tuple(node_load(*node) for node in nodes(caps, strays))
+
+
+def node_errors(caps, gain1, gain2, strays=Strays()):
+    """(eps1, eps2) of the two summing nodes."""
+    first, second = nodes(caps, strays)
+    return node_error(*first, gain1), node_error(*second, gain2)
 
 
 def state_matrix(caps, gain1, gain2, strays=Strays(), leak=True):
@@ -268,13 +285,15 @@ def simulate(model, vin):
     return out
 
 
+def corner_q(caps, gain1=math.inf, gain2=math.inf, strays=Strays(), leak=True):
+    """Corner (Hz) and Q from the eigenvalues of the state matrix."""
+    return pole_frequency_q(np.linalg.eigvals(state_matrix(caps, gain1, gain2, strays, leak)[0]))
+
+
 def q_error(caps, gain1, gain2, strays=Strays(), leak=True):
     """Relative change of Q from infinite gain to (gain1, gain2)."""
-    q_ideal = pole_frequency_q(np.linalg.eigvals(
-        state_matrix(caps, math.inf, math.inf, strays)[0]))[1]
-    q = pole_frequency_q(np.linalg.eigvals(
-        state_matrix(caps, gain1, gain2, strays, leak)[0]))[1]
-    return q / q_ideal - 1
+    q_ideal = corner_q(caps, strays=strays)[1]
+    return corner_q(caps, gain1, gain2, strays, leak)[1] / q_ideal - 1
 
 
 def q_sensitivity(caps, strays=Strays(), leak=True, step=1e-7):
@@ -396,19 +415,20 @@ def read_table(path=TABLE):
     path = pathlib.Path(path)
     try:
         lines = path.read_text().splitlines()
-    except OSError as error:
-        raise TableError(f"{path}: cannot read the capacitor table ({error.strerror})")
-    rows = [line for line in lines if line.strip() and not line.startswith("#")]
-    if not rows:
+    except (OSError, UnicodeDecodeError) as error:
+        raise TableError(f"{path}: cannot read the capacitor table ({error})") from None
+    numbered = [(number, line) for number, line in enumerate(lines, start=1)
+                if line.strip() and not line.startswith("#")]
+    if not numbered:
         raise TableError(f"{path}: no header line")
-    reader = csv.DictReader(rows)
+    reader = csv.DictReader(line for _, line in numbered)
     missing = [field for field in TABLE_FIELDS if field not in (reader.fieldnames or [])]
     if missing:
         raise TableError(f"{path}: missing column(s) {', '.join(missing)}")
 
     table = {}
-    for number, row in enumerate(reader, start=2):
-        where = f"{path}: row {number}"
+    for (number, _), row in zip(numbered[1:], reader):
+        where = f"{path}: line {number}"
         key = (row["role"], row["side"])
         if key[0] not in ROLES or key[1] not in SIDES:
             raise TableError(f"{where}: unknown role or side {key}")
@@ -419,17 +439,28 @@ def read_table(path=TABLE):
                             float(row["piece_w_um"]), float(row["piece_l_um"]))
             unit_w, unit_l = float(row["unit_w_um"]), float(row["unit_l_um"])
             value = float(row["value_ff"]) * 1e-15
+            fraction = float(row["value_units"])
         except (TypeError, ValueError):
             raise TableError(f"{where}: a field of {key[0]} {key[1]} is missing or "
-                             "not a number")
+                             "not a number") from None
+        if not all(math.isfinite(field) for field in
+                   (cap.piece_w, cap.piece_l, unit_w, unit_l, value, fraction)):
+            raise TableError(f"{where}: a field of {key[0]} {key[1]} is not finite")
         if (unit_w, unit_l) != (UNIT_W, UNIT_L):
             raise TableError(f"{where}: unit {unit_w} x {unit_l} um is not the "
                              f"calculator's {UNIT_W} x {UNIT_L} um")
         if cap.units < 0 or cap.pieces not in (0, 1, 2):
             raise TableError(f"{where}: units or pieces out of range")
-        if abs(cap.value() / value - 1) > 1e-5:
+        if cap.pieces and min(cap.piece_w, cap.piece_l) < 1.0:
+            raise TableError(f"{where}: piece {cap.piece_w} x {cap.piece_l} um is under "
+                             "1 um wide")
+        drawn = cap.value()
+        if drawn <= 0 or abs(drawn - value) > 1e-5 * drawn:
             raise TableError(f"{where}: value_ff {value * 1e15:.4f} does not match the "
-                             f"drawn size ({cap.value() * 1e15:.4f} fF)")
+                             f"drawn size ({drawn * 1e15:.4f} fF)")
+        if abs(fraction - drawn / unit_value()) > 1e-5 * fraction:
+            raise TableError(f"{where}: value_units {fraction} does not match the "
+                             f"drawn size ({drawn / unit_value():.6f} units)")
         table[key] = cap
 
     absent = [f"{role} {side}" for role in ROLES for side in SIDES
@@ -468,16 +499,24 @@ def summary(drawn, strays=Strays()):
                      f"kp {k.kp / target.kp - 1:+.4%}  E/B {k.damping / target.damping - 1:+.4%}")
 
     f0, q = pole_frequency_q(ideal_poles(nominal))
-    lines.append(f"poles {f0:.3f} Hz  Q {q:.5f}  (z = exp(sT))")
+    lines.append(f"poles {f0:.3f} Hz  Q {q:.5f}  (closed form, z = exp(sT))")
+    for gain, label in ((math.inf, "A infinite"), (1000.0, "A 1000"),
+                        (10 ** (66 / 20), "A 66 dB")):
+        corner, quality = corner_q(nominal, gain, gain, strays)
+        lines.append(f"  state matrix, {label:10s} {corner:.3f} Hz  Q {quality:.5f}")
 
     first, second = dummies()
+    load1, load2 = node_loads(nominal, strays)
     lines.append(f"node switches {len(NODE1_SWITCHES)} + {first} dummy on s1, "
                  f"{len(NODE2_SWITCHES)} + {second} dummy on s2")
+    lines.append(f"  load in units of its own feedback capacitor  s1 {load1:.4f} D  "
+                 f"s2 {load2:.4f} B (I alone {nominal['I'] / nominal['B']:.4f} B)")
     for gain, label in ((1000.0, "A 1000"), (10 ** (66 / 20), "A 66 dB")):
         eps1, eps2 = node_errors(nominal, gain, gain, strays)
         lines.append(f"  {label:8s} eps1 {eps1:.4%}  eps2 {eps2:.4%}  "
                      f"Q error {q_error(nominal, gain, gain, strays):+.4%}  "
-                     f"(node errors alone {q_error(nominal, gain, gain, strays, False):+.4%})")
+                     f"(node errors alone {q_error(nominal, gain, gain, strays, False):+.4%}, "
+                     f"half difference {(eps2 - eps1) / 2:+.4%})")
     lines.append(f"  dQ/Q per 1/A {q_sensitivity(nominal, strays):+.3f}  "
                  f"(node errors alone {q_sensitivity(nominal, strays, False):+.3f})")
     unequal = Strays(strays.amplifier, strays.junction, strays.plate,

@@ -39,7 +39,11 @@ def figures(text, names):
 
 
 def capacitors(text):
-    """{device: farads} from the table that 'show c : capacitance' writes."""
+    """{device: farads} from the table that 'show c : capacitance' writes.
+
+    ngspice cuts device names in this table to 20 characters, so it serves only benches
+    whose device paths are short.
+    """
     values = {}
     devices = None
     for line in text.split("\n"):
@@ -58,6 +62,23 @@ def capacitors(text):
             devices = None
     if not values:
         raise RunError("no capacitor table was found")
+    return values
+
+
+def printed_parameters(text, parameter):
+    """{device: value} from ngspice lines such as '@c.x1.c1[capacitance] = 1.97e-13'."""
+    values = {}
+    pattern = re.compile(rf"^@(\S+)\[{parameter}\]\s*=\s*(\S+)\s*$")
+    for line in text.split("\n"):
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        device, word = match.groups()
+        if not re.fullmatch(NUMBER, word):
+            raise RunError(f"{device} has no numeric {parameter}: {word}")
+        values[device.lower()] = float(word)
+    if not values:
+        raise RunError(f"the run printed no device {parameter}")
     return values
 
 

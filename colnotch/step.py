@@ -19,7 +19,7 @@ MIM = re.compile(r"^c\.(?:.*\.)?xcore\.xc([a-z])_([pn])_\w+\.c1$")
 
 
 def drawn_capacitors(table):
-    """{side: {role: farads}} summed from the MIM devices of colnotch_core in a 'show c' table."""
+    """{side: {role: farads}} summed from the MIM devices of colnotch_core that the run printed."""
     sums = {side: dict.fromkeys(ROLES, 0.0) for side in SIDES}
     for device, value in table.items():
         match = MIM.match(device.lower())
@@ -71,19 +71,32 @@ def tracking(time, output, inputs, caps, period, step_time, cycles=HOLD_CYCLES):
         raise runfiles.RunError("the run holds no sample before the step")
     out = runfiles.sample(time, output, instants) - runfiles.sample(time, output, [before])[0]
     drive = runfiles.sample(time, inputs, instants) - runfiles.sample(time, inputs, [before])[0]
-    if np.max(np.abs(drive)) < 0.5 * FULL_SCALE_V:
+    if np.max(np.abs(drive)) < 0.95 * FULL_SCALE_V:
         raise runfiles.RunError(f"the input moved only {np.max(np.abs(drive)):.3g} V, not a full-scale step")
     error = out - reference(caps, drive)
     worst = int(np.argmax(np.abs(error)))
     return 100 * abs(error[worst]) / FULL_SCALE_V, worst
 
 
+def peaks(time, signals, period, step_time, cycles=HOLD_CYCLES):
+    """Largest magnitude of each signal over the held cycles."""
+    start = np.floor(step_time / period) * period
+    inside = (time >= start) & (time <= start + (cycles + 1) * period)
+    if not inside.any():
+        raise runfiles.RunError("the run holds no point in the held cycles")
+    return [float(np.max(np.abs(signal[inside]))) for signal in signals]
+
+
 def main():
     folder = runfiles.run_folder()
-    found = runfiles.figures(runfiles.read_text(folder / "run.log"), ["period_s", "step_time_s"])
-    caps = drawn_capacitors(runfiles.capacitors(runfiles.read_text(folder / "capacitors.txt")))
-    time, (output, inputs) = runfiles.waveforms(folder / "step.dat", 2)
+    log = runfiles.read_text(folder / "run.log")
+    found = runfiles.figures(log, ["period_s", "step_time_s"])
+    caps = drawn_capacitors(runfiles.printed_parameters(log, "capacitance"))
+    time, (output, inputs, first) = runfiles.waveforms(folder / "step.dat", 3)
     error, worst = tracking(time, output, inputs, caps, found["period_s"], found["step_time_s"])
+    out1, out2 = peaks(time, [first, output], found["period_s"], found["step_time_s"])
+    print(f"out1_peak_v = {out1:.4f}")
+    print(f"out2_peak_v = {out2:.4f}")
     print(f"error_cycle = {worst}")
     print(f"kz = {caps['p']['A'] * caps['p']['G'] / (caps['p']['D'] * caps['p']['I']):.6e}")
     print(f"error_pct = {error:.4f}")

@@ -27,12 +27,19 @@ XMNB nm b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 .ends colnotch_clkgen_nand2
 
 * run latch, transparent while clk is low
+* run enters through an inverter and the feedback is clocked, so the pass gate never fights
+* a keeper and run is never loaded. Minimum devices, since the latch drives one NAND input.
 .subckt colnotch_clkgen_latch d q ck ck_n vdd vss
-XMN d ck_n q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMP d ck q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XQ q q_n vdd vss colnotch_clkgen_inv
-* long feedback devices, so the pass gate overrides them at ss cold
-XKEEP q_n q vdd vss colnotch_clkgen_inv wn=0.42 wp=0.42 len=1
+XIN d d_n vdd vss colnotch_clkgen_inv
+XMN d_n ck_n x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMP d_n ck x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XQ x q vdd vss colnotch_clkgen_inv
+
+* Clocked feedback
+XFP1 fp q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XFP2 x ck_n fp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XFN2 x ck fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XFN1 fn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 .ends colnotch_clkgen_latch
 
 * Delay, non-inverting
@@ -53,7 +60,7 @@ XB a a_n vdd vss colnotch_clkgen_inv
 
 XT1 a_n t1 vdd vss colnotch_clkgen_inv wn=0.42 wp=1
 XT2 t1 t2 vdd vss colnotch_clkgen_inv wn=1 wp=2.4
-* 1 pF of switch gates in under 3 ns at ss cold
+* 1 pF of switch gates and 150 fF of wire in under 3 ns at ss cold
 XT3 t2 y vdd vss colnotch_clkgen_inv wn=3 wp=7
 
 XC1 a c1 vdd vss colnotch_clkgen_inv wn=0.42 wp=1
@@ -80,11 +87,12 @@ XNOR1 ck_n feedback2 stop a1 vdd vss colnotch_clkgen_nor3
 XNOR2 ck feedback1 stop a2 vdd vss colnotch_clkgen_nor3
 
 * Delays
-* len 2.5 gives p1 to p1d about 8 ns at ff hot, len 3 about 12 ns more of non-overlap.
-XDLY1 a1 e1 vdd vss colnotch_clkgen_delay len=2.5
-XFB1 e1 feedback1 vdd vss colnotch_clkgen_delay len=3
-XDLY2 a2 e2 vdd vss colnotch_clkgen_delay len=2.5
-XFB2 e2 feedback2 vdd vss colnotch_clkgen_delay len=3
+* ff at -40 C is the fastest case, faster than ff hot. There len 3 puts p1d 6.9 ns behind p1
+* and len 3.75 gives 11.4 ns of non-overlap. ss cold gives about twice both.
+XDLY1 a1 e1 vdd vss colnotch_clkgen_delay len=3
+XFB1 e1 feedback1 vdd vss colnotch_clkgen_delay len=3.75
+XDLY2 a2 e2 vdd vss colnotch_clkgen_delay len=3
+XFB2 e2 feedback2 vdd vss colnotch_clkgen_delay len=3.75
 
 * Phase drivers
 XP1 a1 p1 p1_n vdd vss colnotch_clkgen_drive

@@ -28,6 +28,27 @@ def test_capacitor_table_garbled(text):
         runfiles.capacitors(text)
 
 
+PRINTED = """Circuit: colnotch step
+@c.xdut.xcore.xcg_p_f1.c1[capacitance] = 4.7895000000e-14
+@c.xdut.xcore.xcd_p_002.c1[capacitance] = 1.9689500000e-13
+ @c.xdut.xcore.xcd_p_001.c1[capacitance] = 1.9e-13
+power_mw = 0.2
+"""
+
+
+def test_printed_capacitances():
+    values = runfiles.printed_parameters(PRINTED, "capacitance")
+    assert values["c.xdut.xcore.xcg_p_f1.c1"] == pytest.approx(4.7895e-14)
+    assert values["c.xdut.xcore.xcd_p_001.c1"] == pytest.approx(1.9e-13)
+    assert len(values) == 3
+
+
+@pytest.mark.parametrize("text", ["", "capacitance 1e-12\n", PRINTED.replace("1.9e-13", "nan?")])
+def test_printed_capacitances_garbled(text):
+    with pytest.raises(runfiles.RunError):
+        runfiles.printed_parameters(text, "capacitance")
+
+
 def test_figures_last_value_wins():
     text = "period_s = 1e-6\nnoise\nperiod_s            =  7.8125e-06 \npower_mw = 0.25 from= 0\n"
     assert runfiles.figures(text, ["period_s", "power_mw"]) == {"period_s": 7.8125e-06, "power_mw": 0.25}

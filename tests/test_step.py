@@ -111,3 +111,18 @@ def test_a_run_that_ends_early_fails():
     time, output, inputs = waveform(cycles=150)
     with pytest.raises(runfiles.RunError, match="outside the run"):
         step.tracking(time, output, inputs, CAPS, PERIOD, STEP_TIME)
+
+
+def test_peaks_are_taken_over_the_held_cycles_only():
+    time = np.arange(0, 300 * PERIOD, PERIOD / 10)
+    early = np.where(time < 20 * PERIOD, 0.9, 0.0)
+    late = np.where((time > 100 * PERIOD) & (time < 101 * PERIOD), -0.4, 0.1)
+    out_a, out_b = step.peaks(time, [early + late, late], PERIOD, STEP_TIME)
+    assert out_a == pytest.approx(0.4)
+    assert out_b == pytest.approx(0.4)
+
+
+def test_a_step_of_half_the_full_scale_fails():
+    time, output, inputs = waveform()
+    with pytest.raises(runfiles.RunError, match="full-scale"):
+        step.tracking(time, output, inputs * 0.5, CAPS, PERIOD, STEP_TIME)
