@@ -1,9 +1,7 @@
 colnotch loop gain of both OTAs and both CMFBs in their transfer phases
-* Two copies of the filter with the phases frozen: copy a in p1 (integrator 1 transfers),
-* copy b in p2 (integrator 2 transfers). Each loop is broken at a gate, the OTA inputs for the
-* differential loop and the cmc sinks for the common-mode loop, and measured by Middlebrook's
-* voltage and current injection, T = (Tv Ti - 1)/(Tv + Ti + 2), which holds even though the
-* cmc node is not low impedance.
+* Copy a has p1 frozen high (integrator 1 transfers), copy b p2. Each loop is opened at a gate
+* and measured by voltage and current injection, T = (Tv Ti - 1)/(Tv + Ti + 2), because voltage
+* injection alone overstates the CM loop: the cmc node is no lower in impedance than the sink gates.
 
 .param vdd=1.8
 
@@ -113,6 +111,7 @@ alter vjb2p acmag=0.5
 alter vjb2n acmag=0.5
 alter @vjb2n[acphase]=180
 ac dec 20 0.01 1g
+set pdv = $curplot
 * differential current injection
 alter vja1p acmag=0
 alter vja1n acmag=0
@@ -125,6 +124,7 @@ alter ijb2p acmag=0.5
 alter ijb2n acmag=0.5
 alter @ijb2n[acphase]=180
 ac dec 20 0.01 1g
+set pdi = $curplot
 * common-mode voltage injection
 alter ija1p acmag=0
 alter ija1n acmag=0
@@ -133,14 +133,17 @@ alter ijb2n acmag=0
 alter vjac acmag=1
 alter vjbc acmag=1
 ac dec 20 0.01 1g
+set pcv = $curplot
 * common-mode current injection
 alter vjac acmag=0
 alter vjbc acmag=0
 alter ijac acmag=1
 alter ijbc acmag=1
 ac dec 20 0.01 1g
+set pci = $curplot
 
-setplot ac1
+* OTA gain at 0.01 Hz, outputs over its own gates
+setplot $pdv
 let g1 = db((v(o1pa) - v(o1na))/(v(g1na) - v(g1pa)))
 let g2 = db((v(o2pb) - v(o2nb))/(v(g2nb) - v(g2pb)))
 let gain_ota1_db = g1[0]
@@ -148,18 +151,18 @@ let gain_ota2_db = g2[0]
 print gain_ota1_db gain_ota2_db
 
 * loop gains
-setplot ac4
-let tv1 = -(ac1.v(s1pa) - ac1.v(s1na))/(ac1.v(g1pa) - ac1.v(g1na))
-let is1 = -(ac2.i(vja1p) - ac2.i(vja1n))
+setplot $pci
+let tv1 = -({$pdv}.v(s1pa) - {$pdv}.v(s1na))/({$pdv}.v(g1pa) - {$pdv}.v(g1na))
+let is1 = -({$pdi}.i(vja1p) - {$pdi}.i(vja1n))
 let ti1 = -is1/(is1 + 1)
-let tv2 = -(ac1.v(s2pb) - ac1.v(s2nb))/(ac1.v(g2pb) - ac1.v(g2nb))
-let is2 = -(ac2.i(vjb2p) - ac2.i(vjb2n))
+let tv2 = -({$pdv}.v(s2pb) - {$pdv}.v(s2nb))/({$pdv}.v(g2pb) - {$pdv}.v(g2nb))
+let is2 = -({$pdi}.i(vjb2p) - {$pdi}.i(vjb2n))
 let ti2 = -is2/(is2 + 1)
-let tvc1 = -ac3.v(c1a)/ac3.v(c1ga)
-let isc1 = -ac4.i(vjac)
+let tvc1 = -{$pcv}.v(c1a)/{$pcv}.v(c1ga)
+let isc1 = -{$pci}.i(vjac)
 let tic1 = -isc1/(isc1 + 1)
-let tvc2 = -ac3.v(c2b)/ac3.v(c2gb)
-let isc2 = -ac4.i(vjbc)
+let tvc2 = -{$pcv}.v(c2b)/{$pcv}.v(c2gb)
+let isc2 = -{$pci}.i(vjbc)
 let tic2 = -isc2/(isc2 + 1)
 let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
 let t2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)

@@ -23,8 +23,8 @@ XP2 ptop vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16
 XP3 vbp vbpc ptop vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * vbnc self-cascode diode
-* 2 uA; XNC3 at the OTA cascodes' density, XNC4 long so that its drop puts the fold nodes near 0.26 V,
-* clear of the sinks' saturation edge
+* 2 uA; XNC3 at the OTA cascodes' density, XNC4 long so that its drop puts the fold nodes at
+* 0.23 to 0.30 V, clear of the sinks' saturation edge
 XNC1 nctop vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNC2 vbnc vbpc nctop vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNC3 vbnc vbnc ncbot vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

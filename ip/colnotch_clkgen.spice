@@ -7,15 +7,34 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={len} ad={0.29*wn} as={0.29*wn}
 .ends colnotch_clkgen_inv
 
 * Three-input NOR
+* The output drives about 30 um of gate in its phase block, so twice the minimum width,
+* and three PMOS in series, so each is four times the NMOS width.
 .subckt colnotch_clkgen_nor3 a b c y vdd vss
-* three PMOS in series, so each is four times the NMOS width
-XMPA na a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
-XMPB nb b na vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
-XMPC y c nb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+XMPA na a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
+XMPB nb b na vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
+XMPC y c nb vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMNC y c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+.ends colnotch_clkgen_nor3
+
+* Two-input NOR, minimum
+.subckt colnotch_clkgen_nor2 a b y vdd vss
+* two PMOS in series, four times the NMOS width
+XMPA np a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+XMPB y b np vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
 XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMNC y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-.ends colnotch_clkgen_nor3
+.ends colnotch_clkgen_nor2
+
+* Two-input NOR driving a phase line
+* Same strength as the 3/7 um output inverters, so twice the PMOS width for the series pair.
+.subckt colnotch_clkgen_nor2_drive a b y vdd vss
+XMPA np a vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 nf=1
+XMPB y b np vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 nf=1
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+.ends colnotch_clkgen_nor2_drive
 
 * Two-input NAND
 .subckt colnotch_clkgen_nand2 a b y vdd vss
@@ -42,31 +61,41 @@ XFN2 x ck fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XFN1 fn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 .ends colnotch_clkgen_latch
 
-* Delay, non-inverting
-.subckt colnotch_clkgen_delay a y vdd vss len=2
-XIN a d0 vdd vss colnotch_clkgen_inv
-* delay from long channels, about len squared
-XD1 d0 d1 vdd vss colnotch_clkgen_inv len={len}
-XD2 d1 d2 vdd vss colnotch_clkgen_inv len={len}
-XD3 d2 d3 vdd vss colnotch_clkgen_inv len={len}
-XD4 d3 d4 vdd vss colnotch_clkgen_inv len={len}
-XOUT d4 y vdd vss colnotch_clkgen_inv
-.ends colnotch_clkgen_delay
+* One phase, its delayed copy and the signal that holds off the other phase
+* a is high while the phase is on. The delayed phase rises with it and falls when the ramp
+* on slow has crossed the threshold of XLATE. busy falls when a second ramp, started by
+* that edge, has crossed the threshold of XBUSY. Both ramps are reset the moment a rises,
+* so every node moves in one of three bursts per clock edge, which keeps the simulator's
+* time steps few.
+.subckt colnotch_clkgen_phase a p p_n pd pd_n busy vdd vss
 
-* Phase driver
-* Both outputs see three stages of the same taper, so the complement is skewed only by XB.
-.subckt colnotch_clkgen_drive a y y_n vdd vss
-XB a a_n vdd vss colnotch_clkgen_inv
+* Phase
+XA a a_n vdd vss colnotch_clkgen_inv wn=1 wp=2
+* 1.15 pF of switch gates and wire in about 3 ns at ss cold
+XP a_n p vdd vss colnotch_clkgen_inv wn=3 wp=7
+XPN a p_n vdd vss colnotch_clkgen_inv wn=3 wp=7
 
-XT1 a_n t1 vdd vss colnotch_clkgen_inv wn=0.42 wp=1
-XT2 t1 t2 vdd vss colnotch_clkgen_inv wn=1 wp=2.4
-* 1 pF of switch gates and 150 fF of wire in under 3 ns at ss cold
-XT3 t2 y vdd vss colnotch_clkgen_inv wn=3 wp=7
+* Delay of the falling edge
+* weak pull-up and 53 fF set 6.4 ns at ff cold (cap low), 26 ns at ss cold
+XSLOWP slow a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XSLOWN slow a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XSLOWC slow vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XLATE slow late vdd vss colnotch_clkgen_inv wn=0.84 wp=1.68
 
-XC1 a c1 vdd vss colnotch_clkgen_inv wn=0.42 wp=1
-XC2 c1 c2 vdd vss colnotch_clkgen_inv wn=1 wp=2.4
-XC3 c2 y_n vdd vss colnotch_clkgen_inv wn=3 wp=7
-.ends colnotch_clkgen_drive
+* Delayed phase
+* late is high while a is high and until the delay has run out.
+XPDN a late pd_n vdd vss colnotch_clkgen_nor2_drive
+XLATEN a late late_n vdd vss colnotch_clkgen_nor2
+XPD late_n pd vdd vss colnotch_clkgen_inv wn=3 wp=7
+
+* Non-overlap
+* weak pull-up and 102 fF hold the other phase off for 12.8 ns at ff cold (cap low)
+XGAPP gap late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XGAPA gap a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XGAPL gap late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XGAPC gap vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XBUSY gap busy vdd vss colnotch_clkgen_inv
+.ends colnotch_clkgen_phase
 
 .subckt colnotch_clkgen vdd vss clk run p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n
 
@@ -82,22 +111,12 @@ XLATCH run run_latched ck ck_n vdd vss colnotch_clkgen_latch
 XSTOP run run_latched stop vdd vss colnotch_clkgen_nand2
 
 * Cross-coupled NOR
-* Each NOR waits for the other side's delayed phase plus the feedback delay.
-XNOR1 ck_n feedback2 stop a1 vdd vss colnotch_clkgen_nor3
-XNOR2 ck feedback1 stop a2 vdd vss colnotch_clkgen_nor3
+* Each NOR waits until the other side's delayed phase has fallen and its gap has run out.
+XNOR1 ck_n busy2 stop a1 vdd vss colnotch_clkgen_nor3
+XNOR2 ck busy1 stop a2 vdd vss colnotch_clkgen_nor3
 
-* Delays
-* ff at -40 C is the fastest case, faster than ff hot. There len 3 puts p1d 6.9 ns behind p1
-* and len 3.75 gives 11.4 ns of non-overlap. ss cold gives about twice both.
-XDLY1 a1 e1 vdd vss colnotch_clkgen_delay len=3
-XFB1 e1 feedback1 vdd vss colnotch_clkgen_delay len=3.75
-XDLY2 a2 e2 vdd vss colnotch_clkgen_delay len=3
-XFB2 e2 feedback2 vdd vss colnotch_clkgen_delay len=3.75
-
-* Phase drivers
-XP1 a1 p1 p1_n vdd vss colnotch_clkgen_drive
-XP1D e1 p1d p1d_n vdd vss colnotch_clkgen_drive
-XP2 a2 p2 p2_n vdd vss colnotch_clkgen_drive
-XP2D e2 p2d p2d_n vdd vss colnotch_clkgen_drive
+* Phases
+XPHASE1 a1 p1 p1_n p1d p1d_n busy1 vdd vss colnotch_clkgen_phase
+XPHASE2 a2 p2 p2_n p2d p2d_n busy2 vdd vss colnotch_clkgen_phase
 
 .ends colnotch_clkgen

@@ -17,12 +17,13 @@ XSPB foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=3 nf=5 ad=3.48 as=3.48 pd=
 XSPC foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=16 l=3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * NMOS cascodes
-* 10 uA at the density of the replica cascode, so the fold nodes sit at its 0.26 V
+* 10 uA at the density of the replica cascode, so the fold nodes copy its 0.23 to 0.30 V
 XCN outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 XCP outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 
 * PMOS loads and cascodes
 * loads: 2.5x the 16/2 reference, 10 uA
+* cascodes: wide for a low saturation voltage, so the outputs reach vcm + 0.35 V at 1.62 V
 XLN loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 XLP loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 XKN outn vbpc loadn vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48

@@ -1,3 +1,48 @@
 # Design failures
 
-Each entry is a failure met while designing colnotch, with its cause and the fix.
+Each entry is a failure met while designing colnotch, with its cause and the fix. Runs are named by
+the command that showed the failure.
+
+## Clock generator gave no phases at ss, 1.62 V, -40 C
+
+The first run latch held `run_latched` at 0.47 V through its keeper and pulled `run` down to 1.37 V,
+so no phase ever started. Cause: a keeper strong enough to fight the pass gate at the slow corner.
+Fix: the latch takes run through an inverter and its feedback is clocked. Shown by a scratch
+transient of clkgen and the synthesised sequencer at ss, 1.62 V, -40 C.
+
+## Non-overlap of 9.8 ns at ff, 1.98 V, -40 C
+
+The delay chains had been sized at ff and 85 C, but ff at -40 C is faster. Fix: longer channels in
+the delay and feedback inverters (len 3 and 3.75), which gives 11.4 ns there.
+
+## OTA gain of 64.5 dB with an input pair of L = 0.5 um
+
+The output conductance of the short input pair held the gain under the 66 dB budget of the Q
+error. Fix: pfet_01v8_lvt 40/1. The fold nodes also sat at 0.17 V, at the edge of the sinks'
+saturation, so the bias raises vbnc (XNC4 0.42/2.2), which is worth about 8 dB. The loop bench
+prints 72.7 dB for both OTAs at tt after the fix (`signoff sim signoff/colnotch.toml loop --corner tt`).
+
+## Step bench drove only 0.6 V differential
+
+The first step deck moved each input by 0.3 V, half of the 1.2 V differential step. Fix: 0.6 V a side,
+and the post script refuses a step under 95% of full scale.
+
+## Capacitor names cut short by `show c`
+
+ngspice prints device names in its `show` tables cut to 20 characters, so
+`c.xdut.xcore.xcd_p_001.c1` could not be told from its neighbours. Fix: the core's netlist
+generator also writes a control block that prints every MIM device by its full name, and the step
+post sums those values by role.
+
+## Sequencer flip-flops lost their state in the filter transient
+
+With ngspice's default tolerances the kit flip-flops of `colnotch_seq` raised run one cycle early,
+released hold after 1 to 4 cycles instead of 8, and once set hold again at about cycle 100, which
+shorted both integrators in the middle of the step (`signoff sim signoff/colnotch.toml step --corner tt`
+gave 46.6% and then 7.8% of full scale). Cause: the kit's cell netlists carry no junction areas, so
+their internal nodes hold very little charge, and at reltol 1e-3 the Newton solution at a clock edge
+can flip a latch. A smaller time step (2 ns), trtol 1, gear integration and bypass off did not cure
+it. reltol 1e-4 did, but took the tt step transient past signoff's 30-minute limit. Fix: every node
+carries 20 fF to ground (ngspice's cshunt), a floor for the wiring that the schematics leave out,
+with chgtol 1e-16 and KLU. With that the sequencer raises run on the second falling edge after en
+and holds for exactly 8 cycles at the default reltol, at about a quarter of the time points.
