@@ -46,19 +46,15 @@ XMNB nm b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 .ends colnotch_clkgen_nand2
 
 * run latch, transparent while clk is low
-* run enters through an inverter and the feedback is clocked, so the pass gate never fights
-* a keeper and run is never loaded. Minimum devices, since the latch drives one NAND input.
+* Dynamic on purpose: with clocked feedback, ngspice at the sign-off options flipped the
+* stored state within one time step at ff hot while the pass gate was still off. The MIM
+* keeps the droop from leakage at ff hot under 0.2 V over half a clock period.
 .subckt colnotch_clkgen_latch d q ck ck_n vdd vss
 XIN d d_n vdd vss colnotch_clkgen_inv
 XMN d_n ck_n x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMP d_n ck x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XC x vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XQ x q vdd vss colnotch_clkgen_inv
-
-* Clocked feedback
-XFP1 fp q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XFP2 x ck_n fp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XFN2 x ck fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XFN1 fn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 .ends colnotch_clkgen_latch
 
 * One phase, its delayed copy and the signal that holds off the other phase
@@ -102,12 +98,15 @@ XBUSY gap busy vdd vss colnotch_clkgen_inv
 * Clock input
 XCKN clk ck_n vdd vss colnotch_clkgen_inv wn=0.84 wp=1.68
 XCK ck_n ck vdd vss colnotch_clkgen_inv wn=0.84 wp=1.68
+XCKL ck ck_late_n vdd vss colnotch_clkgen_inv
 
 * Run gate
 * run is taken in only while clk is low, because a run that rises just before the
 * falling edge of ck_n would otherwise let a runt through on p1. A low run stops
 * every phase at once through the NAND.
-XLATCH run run_latched ck ck_n vdd vss colnotch_clkgen_latch
+* The latch opens on ck and ck_late_n, one and two stages after ck_n has risen. Opened by
+* ck_n itself, it let stop fall before ck_n had blocked NOR1, and p1 gave a 1 ns pulse at ff hot.
+XLATCH run run_latched ck ck_late_n vdd vss colnotch_clkgen_latch
 XSTOP run run_latched stop vdd vss colnotch_clkgen_nand2
 
 * Cross-coupled NOR

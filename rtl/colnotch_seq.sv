@@ -32,18 +32,19 @@ module colnotch_seq (
   end
 
   // hold for 8 cycles of run
+  // Only hold_n is stored, in a flip-flop that en clears, and hold is its inverse. The kit's
+  // falling-edge flip-flop with set (dfbbn) lost its state in the filter's ngspice runs.
   always_ff @(negedge clk or negedge en) begin
     if (!en) begin
       count  <= 3'd0;
-      hold   <= 1'b1;
       hold_n <= 1'b0;
-    end else if (run && hold) begin
+    end else if (run && !hold_n) begin
       count <= count + 3'd1;
-      if (count == 3'd7) begin
-        hold   <= 1'b0;
+      if (count == 3'd7)
         hold_n <= 1'b1;
-      end
     end
   end
+
+  assign hold = !hold_n;
 
 endmodule
