@@ -1,4 +1,4 @@
-colnotch_clkgen bench: phase timing, edges and supply current
+colnotch_clkgen bench: phase timing, edges, run gating and supply current
 .param vdd=1.8
 .include ../ip/colnotch_clkgen.spice
 
@@ -7,13 +7,15 @@ colnotch_clkgen bench: phase timing, edges and supply current
 .param trun={tstart+per/2+3n}
 * boundary a: clk falls, p1 to p2; boundary b: clk rises, p2 to p1
 .param ta={tstart+2.5*per-50n} tb={tstart+3*per-50n}
-.param tstop={tstart+3*per+300n}
+* run falls in the middle of p2, and rises again while clk is high, where the latch must hold it off
+.param toff={tstart+3.75*per} ton={tstart+4.2*per} tback={tstart+4.5*per}
+.param tstop={tback+300n}
 
 * Supply and inputs
 Vdd vdd 0 {vdd}
 Vclk clk_source 0 pulse(0 {vdd} {tstart} 5n 5n {per/2-5n} {per})
 Rclk clk_source clk 1k
-Vrun run_source 0 pwl(0 0 {trun} 0 {trun+1n} {vdd})
+Vrun run_source 0 pwl(0 0 {trun} 0 {trun+1n} {vdd} {toff} {vdd} {toff+1n} 0 {ton} 0 {ton+1n} {vdd})
 Rrun run_source run 1k
 
 XDUT vdd 0 clk run p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n colnotch_clkgen
@@ -28,6 +30,7 @@ C6 p2_n 0 1.15p
 C7 p2d 0 1.15p
 C8 p2d_n 0 1.15p
 
+* The 0.1 ns step limit keeps the edges resolved at a loose reltol too.
 .save v(p1) v(p1_n) v(p1d) v(p1d_n) v(p2) v(p2_n) v(p2d) v(p2d_n) i(Vdd)
 .tran 0.1n {tstop}
 
@@ -84,6 +87,19 @@ C8 p2d_n 0 1.15p
 .meas tran idle_p2d max v(p2d) from=0 to={trun}
 .meas tran isupply avg i(Vdd) from={tstart+per} to={tstart+3*per}
 
+* Run gating
+.meas tran stop_p1 max v(p1) from={toff+100n} to={ton}
+.meas tran stop_p1d max v(p1d) from={toff+100n} to={ton}
+.meas tran stop_p2 max v(p2) from={toff+100n} to={ton}
+.meas tran stop_p2d max v(p2d) from={toff+100n} to={ton}
+.meas tran stop_p1n min v(p1_n) from={toff+100n} to={ton}
+.meas tran stop_p1dn min v(p1d_n) from={toff+100n} to={ton}
+.meas tran stop_p2n min v(p2_n) from={toff+100n} to={ton}
+.meas tran stop_p2dn min v(p2d_n) from={toff+100n} to={ton}
+.meas tran held_p1 max v(p1) from={ton} to={tback}
+.meas tran held_p1d max v(p1d) from={ton} to={tback}
+.meas tran back_p2 when v(p2)={0.5*vdd} rise=1 td={ton}
+
 * Figures
 .meas tran nonoverlap_ns param='1e9*min(min(min(a_p2, a_p2d), min(a_p2n, a_p2dn)) - max(max(a_p1, a_p1d), max(a_p1n, a_p1dn)), min(min(b_p1, b_p1d), min(b_p1n, b_p1dn)) - max(max(b_p2, b_p2d), max(b_p2n, b_p2dn)))'
 .meas tran delay_ns param='1e9*min(min(a_p1d_start - a_p1, a_p1dn_start - a_p1n), min(b_p2d_start - b_p2, b_p2dn_start - b_p2n))'
@@ -92,6 +108,9 @@ C8 p2d_n 0 1.15p
 .meas tran first_phase_us param='1e6*min(first_p1, first_p2)'
 .meas tran idle_mv param='1e3*max(max(idle_p1, idle_p1d), max(idle_p2, idle_p2d))'
 .meas tran iavg_ua param='-1e6*isupply'
+.meas tran stop_mv param='1e3*max(max(max(stop_p1, stop_p1d), max(stop_p2, stop_p2d)), vdd - min(min(stop_p1n, stop_p1dn), min(stop_p2n, stop_p2dn)))'
+.meas tran held_mv param='1e3*max(held_p1, held_p1d)'
+.meas tran restart_ns param='1e9*(back_p2 - tback)'
 
 .control
 set num_threads=1

@@ -21,8 +21,8 @@ specification would fail, and *margin* where only margin is lost.
      - blocks
      - I/B = 0.5, and the swing budget is taken from the step. out1 is scaled by D and A to stay
        within 0.6 V differential.
-     - Step bench prints ``out1_peak_v`` and ``out2_peak_v`` at every corner; calculator test of both
-       outputs' step and sine peaks.
+     - Step bench prints ``out1_peak_v`` and ``out2_peak_v`` at every corner (largest value at any
+       time point, switching spikes included); calculator test of both outputs' step and sine peaks.
    * - R2
      - The MIM edge term moves a square fractional capacitor more than the unit between cap corners,
        so kz moves about 2.5% and the notch loses about 15 dB.
@@ -69,6 +69,8 @@ specification would fail, and *margin* where only margin is lost.
      - The long transients can push the whole sign-off run past 30 minutes.
      - margin
      - Only the needed nodes are saved, runs go side by side on 8 cores, and the CI time is recorded.
+       The sequencer's kit flip-flops forced a further change of simulator options (see the design
+       failures), after which the tt step transient takes 3 min 21 s.
      - The CI log; the README records the times.
    * - S1
      - Extracted coupling across G's plates would count as node load in a capacitance deck, although

@@ -46,7 +46,7 @@ XMNB nm b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 .ends colnotch_clkgen_nand2
 
 * run latch, transparent while clk is low
-* Dynamic on purpose: with clocked feedback, ngspice at the sign-off options flipped the
+* Dynamic on purpose: with clocked feedback, ngspice (reltol=1e-4 chgtol=1e-16) flipped the
 * stored state within one time step at ff hot while the pass gate was still off. The MIM
 * keeps the droop from leakage at ff hot under 0.2 V over half a clock period.
 .subckt colnotch_clkgen_latch d q ck ck_n vdd vss
@@ -66,6 +66,7 @@ XQ x q vdd vss colnotch_clkgen_inv
 .subckt colnotch_clkgen_phase a p p_n pd pd_n busy vdd vss
 
 * Phase
+* XA drives one output inverter, a third of its width
 XA a a_n vdd vss colnotch_clkgen_inv wn=1 wp=2
 * 1.15 pF of switch gates and wire in about 3 ns at ss cold
 XP a_n p vdd vss colnotch_clkgen_inv wn=3 wp=7
@@ -74,12 +75,15 @@ XPN a p_n vdd vss colnotch_clkgen_inv wn=3 wp=7
 * Delay of the falling edge
 * weak pull-up and 53 fF set 6.4 ns at ff cold (cap low), 26 ns at ss cold
 XSLOWP slow a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* minimum, it only resets the ramp
 XSLOWN slow a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XSLOWC slow vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* twice minimum for the 17 um input of XPDN
 XLATE slow late vdd vss colnotch_clkgen_inv wn=0.84 wp=1.68
 
 * Delayed phase
-* late is high while a is high and until the delay has run out.
+* late is high while a is high and until the delay has run out. XLATEN is minimum and
+* drives one output inverter, sized as XP.
 XPDN a late pd_n vdd vss colnotch_clkgen_nor2_drive
 XLATEN a late late_n vdd vss colnotch_clkgen_nor2
 XPD late_n pd vdd vss colnotch_clkgen_inv wn=3 wp=7
@@ -87,15 +91,18 @@ XPD late_n pd vdd vss colnotch_clkgen_inv wn=3 wp=7
 * Non-overlap
 * weak pull-up and 102 fF hold the other phase off for 12.8 ns at ff cold (cap low)
 XGAPP gap late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* minimum, they reset the ramp as a rises and hold it while late is high
 XGAPA gap a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XGAPL gap late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XGAPC gap vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* minimum, one NOR input
 XBUSY gap busy vdd vss colnotch_clkgen_inv
 .ends colnotch_clkgen_phase
 
 .subckt colnotch_clkgen vdd vss clk run p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n
 
 * Clock input
+* twice minimum for a NOR input and the latch; XCKL drives the latch alone
 XCKN clk ck_n vdd vss colnotch_clkgen_inv wn=0.84 wp=1.68
 XCK ck_n ck vdd vss colnotch_clkgen_inv wn=0.84 wp=1.68
 XCKL ck ck_late_n vdd vss colnotch_clkgen_inv
@@ -104,8 +111,8 @@ XCKL ck ck_late_n vdd vss colnotch_clkgen_inv
 * run is taken in only while clk is low, because a run that rises just before the
 * falling edge of ck_n would otherwise let a runt through on p1. A low run stops
 * every phase at once through the NAND.
-* The latch opens on ck and ck_late_n, one and two stages after ck_n has risen. Opened by
-* ck_n itself, it let stop fall before ck_n had blocked NOR1, and p1 gave a 1 ns pulse at ff hot.
+* The latch opens on ck and ck_late_n, one and two stages after ck_n, so that stop can
+* fall only once ck_n holds NOR1 low.
 XLATCH run run_latched ck ck_late_n vdd vss colnotch_clkgen_latch
 XSTOP run run_latched stop vdd vss colnotch_clkgen_nand2
 

@@ -47,7 +47,7 @@ outputs so that the passband is not inverted.
 | colnotch_bias | `ip/colnotch_bias.spice` | cascode mirrors from the 10 uA bench current, vcmi for the summing nodes |
 | colnotch_ota | `ip/colnotch_ota.spice` | folded cascode with a pfet_01v8_lvt input pair, used twice |
 | colnotch_cmfb | `ip/colnotch_cmfb.spice` | switched-capacitor CMFB, sense capacitors precharged during hold |
-| colnotch_clkgen | `ip/colnotch_clkgen.spice` | non-overlapping phases and delayed phases for bottom-plate switching |
+| colnotch_clkgen | `ip/colnotch_clkgen.spice` | non-overlapping phases from cross-coupled NOR gates, delayed phases for bottom-plate switching |
 | colnotch_core | `ip/colnotch_core.spice` | both capacitor arrays, one instance a unit, and every switch (generated) |
 | colnotch_seq | `rtl/colnotch_seq.sv` | synchronises en, starts the clocks, holds the integrators for 8 cycles |
 
@@ -59,7 +59,50 @@ sequencer is synthesised by Yosys to sky130_fd_sc_hd cells in the build (`make s
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic, with estimated wire loads, simulated by ngspice through
+`signoff`. None is from the model or an extracted layout yet, because neither exists. The runs are
+named by their command and start time (UTC), made on this commit's circuits.
+
+| Figure | Limit of the specification | tt | ss_cold | ss_hot | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| step error (% of 1.2 V) | 0.3 at tt, 0.5 at every corner | 0.016 | 0.017 | 0.019 | 0.020 | A |
+| power (mW) | 0.6 at tt | 0.187 | 0.162 | 0.166 | 0.213 | A |
+| out1 peak on the step (V differential) | | 0.579 | 0.585 | 0.591 | 0.577 | A |
+| out2 peak on the step (V differential) | | 0.650 | 0.688 | 0.686 | 0.609 | A |
+| output CM settling after enable (cycles) | 20 | 1.43 | 2.43 | 2.43 | 0.43 | B |
+| output CM offset from vcm at the end (mV) | | 0.77 | 0.15 | 0.83 | 1.86 | B |
+| phase margin OTA1 / OTA2 (deg) | 60 | 88.9 / 91.1 | 105.4 / 92.8 | 95.1 / 91.5 | 85.6 / 90.5 | C |
+| phase margin CMFB1 / CMFB2 (deg) | 60 | 88.1 / 90.2 | 108.5 / 91.1 | 95.2 / 90.8 | 84.8 / 89.5 | C |
+| OTA DC gain at the output CM (dB) | | 72.7 / 72.7 | 73.2 / 73.2 | 73.0 / 73.0 | 71.7 / 71.7 | C |
+| dynamic range, 20 Hz to 10 kHz (dB), estimate | 60 | 71.9 | 72.7 | 71.5 | 71.4 | D |
+
+- A: `signoff sim signoff/colnotch.toml step`, started 2026-12-24 01:03, all four corners side by side.
+- B: `signoff sim signoff/colnotch.toml enable`, started 2026-12-24 01:03. Settling is counted from
+  each rising en to the last cycle outside 5 mV of the final level, the worse of power-up and a
+  second enable after 10 cycles low.
+- C: `signoff sim signoff/colnotch.toml loop`, started 2026-12-24 00:51.
+- D: `signoff sim signoff/colnotch.toml noise`, started 2026-12-24 00:51. The dynamic range is an
+  estimate from .noise of each OTA in its phase networks plus kT/C of every switched capacitor,
+  because ngspice has no periodic noise analysis. Total noise at o2 is 54.0 uV rms at tt.
+
+The peaks are the largest differential value at any time point of the 200 held cycles, so they
+include the switching spikes. Sampled at the end of each p2, the step moves out1 by 0.550 V and out2
+by 0.592 V at all four corners of run A, within the 0.6 V differential of the swing budget and as
+the calculator gives.
+
+The step error is the worst deviation, over 200 cycles, of the output sampled at the end of p2
+(less its value before the step) from the difference equation of the core's MIM devices as ngspice
+evaluates them at that corner. Only the drawn capacitors enter that reference, never wire loads or
+coupling. The model rows (attenuation at 60 Hz, Q error, THD, agreement), the logic's bench, reset
+test and flow, the drawn core and the mismatch runs are not built yet and stand in
+`signoff/pending`. Each of the CI's runs at the other corners is in its log.
+
+Run A took 5 min 33 s for the four corners side by side (16 min 22 s of CPU), and run B 7 min 51 s.
+The tt step transient alone took 3 min 21 s of one core in the last run made of it alone
+(`signoff sim signoff/colnotch.toml step --corner tt`, started 2026-12-24 00:37, with the clock
+generator before its last change), within the plan's 5-minute budget.
+
+CI_TIME
 
 ## Set-up
 

@@ -15,6 +15,22 @@ transient of clkgen and the synthesised sequencer at ss, 1.62 V, -40 C.
 The delay chains had been sized at ff and 85 C, but ff at -40 C is faster. Fix: longer channels in
 the delay and feedback inverters (len 3 and 3.75), which gives 11.4 ns there.
 
+## A 1 ns runt on p1 at ff, 1.98 V, 85 C
+
+When run rose while clk was high, the run latch with clocked feedback flipped its stored state
+within one time step, and p1 gave a 1 ns pulse. The pulse went away with a 50 ps step limit, so the
+flip was the simulator's, but the margin was thin as well: the latch opened on ck_n itself, so stop
+could fall before ck_n held NOR1 low. Fix: the latch opens one stage later (on ck and a third clock
+inverter), and it is dynamic, a pass gate into a 4 um by 4 um MIM, whose droop at ff and 85 C stays
+under 0.2 V over half a clock period.
+
+## Sequencer hold set again at cycle 73
+
+With the 20 fF floor in place, the kit's falling-edge flip-flop with set (dfbbn) that held hold
+flipped back to 1 at cycle 73 of the step bench, although its D input was 0, and shorted both
+integrators (24.1% of full scale). Fix: the RTL keeps only hold_n, in a dfrtn cleared by en, and
+hold is its inverse. Yosys is told not to use dfbbn.
+
 ## OTA gain of 64.5 dB with an input pair of L = 0.5 um
 
 The output conductance of the short input pair held the gain under the 66 dB budget of the Q
