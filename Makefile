@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_SPICE := build/seq/colnotch_seq.spice
 export TMPDIR := /tmp
 
-.PHONY: all build seq generated test pytest signoff pending clean
+.PHONY: all build seq generated clkgen test pytest signoff pending clean
 
 # build, then the step bench at tt
 all: build
@@ -28,6 +28,10 @@ $(SEQ_SPICE): build/seq/colnotch_seq.json colnotch/seqnet.py
 generated:
 	$(PYTHON) -m colnotch.calc
 	$(PYTHON) -m colnotch.corenet
+
+# phase timing of the clock generator at every corner (non-overlap, delay, edges, run gating)
+clkgen:
+	signoff sim signoff/colnotch.toml clkgen
 
 pytest:
 	$(PYTHON) -m pytest -q tests

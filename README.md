@@ -85,6 +85,17 @@ named by their command and start time (UTC), made on this commit's circuits.
   estimate from .noise of each OTA in its phase networks plus kT/C of every switched capacitor,
   because ngspice has no periodic noise analysis. Total noise at o2 is 54.0 uV rms at tt.
 
+The clock generator's own bench (`make clkgen`, which runs `signoff sim signoff/colnotch.toml
+clkgen`; run E, started 2026-12-24 01:03) gives the phase timing that the switches rely on. The
+plan asks for at least 10 ns of non-overlap and 5 ns of delay at the fastest corner.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| non-overlap (ns) | 31.4 | 62.7 | 58.8 | 19.8 |
+| delay of p1d/p2d after p1/p2 (ns) | 18.2 | 35.6 | 33.6 | 11.3 |
+| slowest edge, 10 to 90% (ns) | 2.40 | 3.38 | 3.23 | 2.05 |
+| supply current (uA) | 2.49 | 2.18 | 2.24 | 4.37 |
+
 The peaks are the largest differential value at any time point of the 200 held cycles, so they
 include the switching spikes. Sampled at the end of each p2, the step moves out1 by 0.550 V and out2
 by 0.592 V at all four corners of run A, within the 0.6 V differential of the swing budget and as
