@@ -113,7 +113,9 @@ The tt step transient alone took 3 min 21 s of one core in the last run made of 
 (`signoff sim signoff/colnotch.toml step --corner tt`, started 2026-12-24 00:37, with the clock
 generator before its last change), within the plan's 5-minute budget.
 
-CI_TIME
+The whole CI, `.ci/run` on a clean clone with an empty HOME (started 2026-12-24 01:20), took
+6 min 38 s on 8 cores (40 min of CPU). Its `signoff run` ended SIGNOFF OPEN, every miss being on the
+pending list, with the same worst-corner figures as the table above.
 
 ## Set-up
 
