@@ -148,6 +148,8 @@ def caps(drawn):
 
 # Node error
 
+# Hand-worked cases from "The node the inputs share", part 5 of the essay series "Filters, measured
+# not tabulated", section "The numbers worth keeping"
 FAN_IN = dict(cf=4e-12, cx=0.5e-12, cs=1e-12, cp=0.3e-12, cj=0.05e-12, gain=1000.0)
 
 

@@ -86,8 +86,8 @@ named by their command and start time (UTC), made on this commit's circuits.
   because ngspice has no periodic noise analysis. Total noise at o2 is 54.0 uV rms at tt.
 
 The clock generator's own bench (`make clkgen`, which runs `signoff sim signoff/colnotch.toml
-clkgen`; run E, started 2026-12-24 01:03) gives the phase timing that the switches rely on. The
-plan asks for at least 10 ns of non-overlap and 5 ns of delay at the fastest corner.
+clkgen`; run E, started 2026-12-24 01:03) gives the phase timing that the switches rely on. They
+need at least 10 ns of non-overlap and 5 ns of delay at the fastest corner.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -106,12 +106,17 @@ The step error is the worst deviation, over 200 cycles, of the output sampled at
 evaluates them at that corner. Only the drawn capacitors enter that reference, never wire loads or
 coupling. The model rows (attenuation at 60 Hz, Q error, THD, agreement), the logic's bench, reset
 test and flow, the drawn core and the mismatch runs are not built yet and stand in
-`signoff/pending`. Each of the CI's runs at the other corners is in its log.
+`signoff/pending`.
+
+Every simulation carries 20 fF from each node to ground (ngspice's cshunt) with chgtol 1e-16 and
+the KLU solver, set once in `signoff/colnotch.toml`. The floor stands for wiring that the schematics
+leave out, and without it the kit's flip-flops of the sequencer lose their state in ngspice (see
+Design failures, "Sequencer flip-flops lost their state in the filter transient").
 
 Run A took 5 min 33 s for the four corners side by side (16 min 22 s of CPU), and run B 7 min 51 s.
 The tt step transient alone took 3 min 21 s of one core in the last run made of it alone
 (`signoff sim signoff/colnotch.toml step --corner tt`, started 2026-12-24 00:37, with the clock
-generator before its last change), within the plan's 5-minute budget.
+generator before its last change), within the 5-minute budget of review finding R9.
 
 The whole CI, `.ci/run` on a clean clone with an empty HOME (started 2026-12-24 01:20), took
 6 min 38 s on 8 cores (40 min of CPU). Its `signoff run` ended SIGNOFF OPEN, every miss being on the
