@@ -58,15 +58,19 @@ def plate_nodes(role, side):
     return f"{role.lower()}_left_{side}", f"{role.lower()}_right_{side}"
 
 
+def capacitor_devices(role, side, cap):
+    """(instance name, w, l) of every MIM device of one capacitor: whole units, then fractions."""
+    devices = [(f"XC{role}_{side.upper()}_{index:03d}", calc.UNIT_W, calc.UNIT_L)
+               for index in range(1, cap.units + 1)]
+    devices += [(f"XC{role}_{side.upper()}_F{index}", cap.piece_w, cap.piece_l)
+                for index in range(1, cap.pieces + 1)]
+    return devices
+
+
 def capacitor(role, side, cap):
     bottom, top = plate_nodes(role, side)
-    lines = [f"XC{role}_{side.upper()}_{index:03d} {bottom} {top} {MIM} "
-             f"w={number(calc.UNIT_W)} l={number(calc.UNIT_L)}"
-             for index in range(1, cap.units + 1)]
-    lines += [f"XC{role}_{side.upper()}_F{index} {bottom} {top} {MIM} "
-              f"w={number(cap.piece_w)} l={number(cap.piece_l)}"
-              for index in range(1, cap.pieces + 1)]
-    return lines
+    return [f"{name} {bottom} {top} {MIM} w={number(w)} l={number(l)}"
+            for name, w, l in capacitor_devices(role, side, cap)]
 
 
 def branch(role, side):
@@ -135,9 +139,8 @@ def capacitor_prints(table):
              ".control"]
     for role in calc.ROLES:
         for side in calc.SIDES:
-            for line in capacitor(role, side, table[role, side]):
-                name = line.split()[0].lower()
-                lines.append(f"print @c.{CORE_PATH}.{name}.c1[capacitance]")
+            for name, _, _ in capacitor_devices(role, side, table[role, side]):
+                lines.append(f"print @c.{CORE_PATH}.{name.lower()}.c1[capacitance]")
     lines += [".endc", ""]
     return "\n".join(lines)
 
