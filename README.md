@@ -38,7 +38,8 @@ The transfer function is
     H(z) = (I/B) [(1 - z^-1)^2 + kz z^-1] / [(1 - z^-1)^2 + (E/B)(1 - z^-1) + kp z^-1]
     kz = A G / (D I),   kp = A C / (B D)
 
-with I/B = 0.5, kz = 8.674e-6, kp = 1.040e-4 and E/B = 0.01409. The top level crosses o2 onto the
+with I/B = 0.5, kz = 8.674e-6, kp = 1.040e-4 and E/B = 0.01409, the targets that `python3 -m colnotch.calc`
+prints, which the drawn sizes meet within 0.001% at nominal cap. The top level crosses o2 onto the
 outputs so that the passband is not inverted.
 
 | Block | File | Function |

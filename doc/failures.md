@@ -13,7 +13,9 @@ transient of clkgen and the synthesised sequencer at ss, 1.62 V, -40 C.
 ## Non-overlap of 9.8 ns at ff, 1.98 V, -40 C
 
 The delay chains had been sized at ff and 85 C, but ff at -40 C is faster. Fix: longer channels in
-the delay and feedback inverters (len 3 and 3.75), which gives 11.4 ns there.
+the delay and feedback inverters (len 3 and 3.75), which gives 11.4 ns there. Both figures are
+from scratch transients of clkgen and the synthesised sequencer with reltol 1e-4, outside signoff.
+That clock generator was later replaced by the ramp-delay one, whose figures `make clkgen` prints.
 
 ## A 1 ns runt on p1 at ff, 1.98 V, 85 C
 
@@ -22,13 +24,14 @@ within one time step, and p1 gave a 1 ns pulse. The pulse went away with a 50 ps
 flip was the simulator's, but the margin was thin as well: the latch opened on ck_n itself, so stop
 could fall before ck_n held NOR1 low. Fix: the latch opens one stage later (on ck and a third clock
 inverter), and it is dynamic, a pass gate into a 4 um by 4 um MIM, whose droop at ff and 85 C stays
-under 0.2 V over half a clock period.
+under 0.2 V over half a clock period. The runt and the droop are from scratch transients of
+clkgen and the sequencer at ff, 1.98 V, 85 C with reltol 1e-4, outside signoff.
 
 ## Sequencer hold set again at cycle 73
 
 With the 20 fF floor in place, the kit's falling-edge flip-flop with set (dfbbn) that held hold
 flipped back to 1 at cycle 73 of the step bench, although its D input was 0, and shorted both
-integrators (24.1% of full scale). Fix: the RTL keeps only hold_n, in a dfrtn cleared by en, and
+integrators (24.1% of full scale in `signoff sim signoff/colnotch.toml step --corner tt`). Fix: the RTL keeps only hold_n, in a dfrtn cleared by en, and
 hold is its inverse. Yosys is told not to use dfbbn.
 
 ## OTA gain of 64.5 dB with an input pair of L = 0.5 um
