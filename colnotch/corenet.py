@@ -28,7 +28,7 @@ BRANCHES = {
 }
 OTHER_PHASE = {"p1": "p2", "p2": "p1"}
 
-# Unswitched capacitors: bottom plate (c0) node, top plate (c1) node
+# Unswitched capacitors: signal-side node, summing-node side
 FIXED = {"D": ("o1", "s1"), "B": ("o2", "s2"), "I": ("in", "s2")}
 
 
@@ -52,9 +52,10 @@ def gate(name, a, b, clock):
 
 
 def plate_nodes(role, side):
+    """(signal side, summing-node side) of a capacitor."""
     if role in FIXED:
-        bottom, top = FIXED[role]
-        return f"{bottom}{side}", f"{top}{side}"
+        signal, node = FIXED[role]
+        return f"{signal}{side}", f"{node}{side}"
     return f"{role.lower()}_left_{side}", f"{role.lower()}_right_{side}"
 
 
@@ -68,8 +69,11 @@ def capacitor_devices(role, side, cap):
 
 
 def capacitor(role, side, cap):
-    bottom, top = plate_nodes(role, side)
-    return [f"{name} {bottom} {top} {MIM} w={number(w)} l={number(l)}"
+    # The kit's first MIM terminal is the top plate (capm, met4), and LVS keeps the order. The
+    # met3 bottom plate and its substrate capacitance go on the driven side, so that they never
+    # load a summing node.
+    signal, node = plate_nodes(role, side)
+    return [f"{name} {node} {signal} {MIM} w={number(w)} l={number(l)}"
             for name, w, l in capacitor_devices(role, side, cap)]
 
 
@@ -94,8 +98,8 @@ def netlist(table):
 
     for role in calc.ROLES:
         cap = table[(role, "p")]
-        lines += ["", f"* {role}, {cap.value() * 1e15:.2f} fF a side; bottom plate on the "
-                  "signal side"]
+        lines += ["", f"* {role}, {cap.value() * 1e15:.2f} fF a side, top plate on the "
+                  "summing-node side"]
         for side in calc.SIDES:
             lines += capacitor(role, side, table[(role, side)])
 

@@ -2,15 +2,18 @@
 
 .subckt colnotch_cmfb vdd vss outp outn cmc vcm vbn p1 p1_n p2 p2_n hold hold_n
 
-* sense capacitors, output plate first
-* 0.5 pF each, about the gate load of the OTA's cmc sinks, so the divider keeps half the CM signal
-XCSP outp cmc sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCSN outn cmc sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* sense capacitors
+* 0.5 pF each, about the gate load of the OTA's cmc sinks, so the divider keeps half the CM signal.
+* Top plate (first terminal) on cmc: the met3 bottom plate's substrate capacitance then loads
+* the driven output, where it costs nothing, instead of dividing down the sensed common mode.
+XCSP cmc outp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCSN cmc outn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * refresh capacitors
-* 0.25 pF each, Cc/(Cs + Cc) = 1/3 of a CM error removed every cycle
-XCCP refp refpc sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCCN refn refnc sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* 0.25 pF each, Cc/(Cs + Cc) = 1/3 of a CM error removed every cycle. Top plate on the control
+* side for the same reason: a bottom-plate stray there would be shared onto cmc every p2.
+XCCP refpc refp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCCN refnc refn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * refresh on p1: output plates to vcm, control plates to vbn
 XR1PN refp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
