@@ -28,11 +28,10 @@ from pathlib import Path
 
 import numpy as np
 
-from colnotch import calc, runfiles
+from colnotch import calc, corenet, runfiles
 
 CELL = "colnotch_core"
-PORTS = ("vdd vss inp inn vcm vcmi s1p s1n o1p o1n s2p s2n o2p o2n "
-         "p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n hold hold_n").split()
+PORTS = corenet.PORTS
 TERMINALS = ("inp", "inn", "o1p", "o1n", "o2p", "o2n")
 NODES = ("s1p", "s1n", "s2p", "s2n")
 NODE_PHASE = {"s1": "p1", "s2": "p2"}
@@ -69,9 +68,11 @@ class BenchError(runfiles.RunError):
 @dataclasses.dataclass(frozen=True)
 class Timing:
     period: float = 1 / calc.CLOCK
-    delay: float = 15e-9
+    # Edges and gaps of the clock generator at tt. Charge injection into the switched branches
+    # depends on the edge rate: at tt, 4 ns edges in place of 2 ns raised G and A by 0.02%.
+    delay: float = 18e-9
     gap: float = 30e-9
-    edge: float = 2e-9
+    edge: float = 3e-9
     step_edge: float = 20e-9
     first_step: int = 4
     spacing: int = 5
@@ -111,10 +112,10 @@ class Timing:
         """(node, up, down) of every load step: p-side nodes in one cycle, n-side in the next."""
         result = []
         for node in NODES:
-            cycle = self.load_cycle() + (node.endswith("n"))
-            start, end = self.phase_start(cycle, NODE_PHASE[node[:2]]), self.phase_end(cycle, NODE_PHASE[node[:2]])
-            length = end - start
-            result.append((node, start + length / 4, start + 3 * length / 4))
+            cycle = self.load_cycle() + node.endswith("n")
+            phase = NODE_PHASE[node[:2]]
+            start, end = self.phase_start(cycle, phase), self.phase_end(cycle, phase)
+            result.append((node, start + (end - start) / 4, start + 3 * (end - start) / 4))
         return result
 
     def stop(self):

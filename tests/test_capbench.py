@@ -215,3 +215,18 @@ def test_the_command_exits_non_zero_outside_a_run(tmp_path):
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
     assert "=" not in result.stdout
+
+
+def test_ports_are_read_by_name_across_continuation_lines():
+    text = "* core\n.SUBCKT COLNOTCH_CORE VDD vss\n+ inp inn\nX1 a b c\n.ends\n"
+    assert capbench.subckt_ports(text) == ["vdd", "vss", "inp", "inn"]
+
+
+def test_an_unknown_port_fails():
+    with pytest.raises(capbench.BenchError, match="unknown \\['vsubs'\\]"):
+        capbench.instance(list(capbench.PORTS) + ["vsubs"])
+
+
+def test_the_core_is_wired_by_port_name_in_any_order():
+    ports = list(reversed(capbench.PORTS))
+    assert capbench.instance(ports) == f"xcore {' '.join(ports)} colnotch_core"
