@@ -152,6 +152,23 @@ def test_window_boundaries_fall_in_the_gap_after_the_delayed_phase():
         assert timing.window(node, end + 1e-9) == 8
 
 
+# Ports
+
+def test_ports_are_read_by_name_across_continuation_lines():
+    text = "* core\n.SUBCKT COLNOTCH_CORE VDD vss\n+ inp inn\nX1 a b c\n.ends\n"
+    assert capbench.subckt_ports(text) == ["vdd", "vss", "inp", "inn"]
+
+
+def test_an_unknown_port_fails():
+    with pytest.raises(capbench.BenchError, match="unknown \\['vsubs'\\]"):
+        capbench.instance(list(capbench.PORTS) + ["vsubs"])
+
+
+def test_the_core_is_wired_by_port_name_in_any_order():
+    ports = list(reversed(capbench.PORTS))
+    assert capbench.instance(ports) == f"xcore {' '.join(ports)} colnotch_core"
+
+
 # Failures
 
 def test_a_delayed_branch_wired_undelayed_fails_on_its_sign(tmp_path):
@@ -216,17 +233,3 @@ def test_the_command_exits_non_zero_outside_a_run(tmp_path):
     assert "SIGNOFF_DIR" in result.stderr
     assert "=" not in result.stdout
 
-
-def test_ports_are_read_by_name_across_continuation_lines():
-    text = "* core\n.SUBCKT COLNOTCH_CORE VDD vss\n+ inp inn\nX1 a b c\n.ends\n"
-    assert capbench.subckt_ports(text) == ["vdd", "vss", "inp", "inn"]
-
-
-def test_an_unknown_port_fails():
-    with pytest.raises(capbench.BenchError, match="unknown \\['vsubs'\\]"):
-        capbench.instance(list(capbench.PORTS) + ["vsubs"])
-
-
-def test_the_core_is_wired_by_port_name_in_any_order():
-    ports = list(reversed(capbench.PORTS))
-    assert capbench.instance(ports) == f"xcore {' '.join(ports)} colnotch_core"
