@@ -10,7 +10,6 @@ colnotch step response against the difference equation of its capacitors
 .param swing=0.6
 
 .include ../ip/colnotch.spice
-.include ../benches/core_capacitors.inc
 
 * supplies and references
 vsup vdd 0 {vdd}

@@ -20,9 +20,6 @@ in units of its feedback capacitor.
 
 import dataclasses
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -136,13 +133,8 @@ class Timing:
 # Deck
 
 def subckt_ports(netlist_text, cell=CELL):
-    """Port names of a subcircuit, in order, from a SPICE netlist (continuation lines joined)."""
-    joined = re.sub(r"\n\+", " ", netlist_text)
-    for line in joined.split("\n"):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
-            return [word.lower() for word in words[2:] if "=" not in word]
-    raise BenchError(f"the netlist holds no .subckt {cell}")
+    """Port names of a subcircuit, in order, from a SPICE netlist."""
+    return runfiles.subckt(netlist_text, cell)[0]
 
 
 def instance(ports):
@@ -234,26 +226,10 @@ def deck(header, netlist, ports, vdd, timing=Timing(), options=OPTIONS):
 
 # Run
 
-FAILURE = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|"
-                     r"cannot open|unknown subckt|could not find).*$")
-
-
 def simulate(folder, text, ngspice="ngspice"):
     """Run the deck in folder; the log must be clean and the charge file complete."""
-    folder = Path(folder)
-    (folder / DECK).write_text(text)
-    for stale in (FILE, LOG):
-        (folder / stale).unlink(missing_ok=True)
-    result = subprocess.run([ngspice, "-b", "-o", LOG, DECK], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = (folder / LOG).read_text(errors="replace") if (folder / LOG).is_file() else ""
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}: "
-                         f"{(log + result.stdout).strip()[-2000:]}")
-    failure = FAILURE.search(log + result.stdout)
-    if failure:
-        raise BenchError(f"ngspice reported: {failure.group(0).strip()}")
-    return folder / FILE
+    runfiles.simulate(folder, DECK, text, LOG, (FILE,), ngspice)
+    return Path(folder) / FILE
 
 
 def read_charges(path, stop):
@@ -374,19 +350,6 @@ def report(matrix, loads, target=None):
     return lines, name
 
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-    return folder, header, netlist, float(os.environ["SIGNOFF_VDD"])
-
-
 def measure(folder, header, netlist, vdd, timing=Timing(), options=OPTIONS, ngspice="ngspice"):
     ports = subckt_ports(Path(netlist).read_text(errors="replace"))
     text = deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, timing, options)
@@ -396,7 +359,7 @@ def measure(folder, header, netlist, vdd, timing=Timing(), options=OPTIONS, ngsp
 
 
 def main():
-    folder, header, netlist, vdd = environment()
+    folder, header, netlist, vdd = runfiles.signoff_environment()
     matrix, loads = measure(folder, header, netlist, vdd)
     lines, cross_name = report(matrix, loads)
     for name, value, form in lines:

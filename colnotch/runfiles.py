@@ -2,6 +2,7 @@
 
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -102,3 +103,64 @@ def sample(time, values, instants):
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise RunError(f"sample instants {instants.min():.4g} to {instants.max():.4g} s lie outside the run")
     return np.interp(instants, time, values)
+
+
+# Command benches
+
+FAILURE = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|"
+                     r"cannot open|unknown subckt|could not find).*$")
+
+
+def signoff_environment():
+    """(run folder, header, netlist, vdd) that signoff gives a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError(f"{', '.join(missing)} not set; the bench runs under signoff")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise RunError(f"{path} is missing")
+    return folder, header, netlist, float(os.environ["SIGNOFF_VDD"])
+
+
+def simulate(folder, deck, text, log, outputs=(), ngspice="ngspice"):
+    """Run a deck in folder and return its log, which must be clean; outputs must then exist."""
+    folder = Path(folder)
+    (folder / deck).write_text(text)
+    for stale in (log, *outputs):
+        (folder / stale).unlink(missing_ok=True)
+    result = subprocess.run([ngspice, "-b", "-o", log, deck], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = (folder / log).read_text(errors="replace") if (folder / log).is_file() else ""
+    if result.returncode != 0:
+        raise RunError(f"ngspice exited with {result.returncode}: "
+                       f"{(text + result.stdout).strip()[-2000:]}")
+    failure = FAILURE.search(text + result.stdout)
+    if failure:
+        raise RunError(f"ngspice reported: {failure.group(0).strip()}")
+    absent = [name for name in outputs if not (folder / name).is_file()]
+    if absent:
+        raise RunError(f"ngspice wrote no {', '.join(absent)}")
+    return text
+
+
+def subckt(netlist_text, cell):
+    """(ports, element lines) of a subcircuit in a SPICE netlist, continuation lines joined."""
+    joined = re.sub(r"\n\s*\+", " ", netlist_text)
+    ports, body = None, []
+    for line in joined.split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if ports is None:
+            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
+                ports = [word.lower() for word in words[2:] if "=" not in word]
+        elif words[0].lower() == ".ends":
+            return ports, body
+        else:
+            body.append(line.strip())
+    if ports is None:
+        raise RunError(f"the netlist holds no .subckt {cell}")
+    raise RunError(f".subckt {cell} has no .ends")

@@ -1,11 +1,20 @@
-"""Step tracking against the difference equation of the drawn capacitors, from the step bench's run folder."""
+"""Step tracking against the difference equation of the drawn capacitors (the step bench)."""
 
-import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from colnotch import runfiles
+from colnotch import corenet, runfiles
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK_SOURCE = ROOT / "benches" / "step.sp"
+TOP = ROOT / "ip" / "colnotch.spice"
+DECK = "step.sp"
+LOG = "step.log"
+WAVES = "step.dat"
+# The benches place the filter as xdut, and the top level places the core as xcore.
+CORE_PATH = "xdut.xcore"
 
 FULL_SCALE_V = 1.2
 HOLD_CYCLES = 200
@@ -14,21 +23,63 @@ SAMPLE_LEAD_S = 50e-9
 ROLES = ("D", "G", "C", "B", "I", "A", "E")
 SIDES = ("p", "n")
 
-# Only the core's MIM devices count, so wire loads and layout coupling never enter the reference.
-MIM = re.compile(r"^c\.(?:.*\.)?xcore\.xc([a-z])_([pn])_\w+\.c1$")
 
+def core_capacitors(netlist_text):
+    """{instance: (role, side)} of every MIM device of colnotch_core, told apart by its plates' nets.
 
-def drawn_capacitors(table):
-    """{side: {role: farads}} summed from the MIM devices of colnotch_core that the run printed."""
-    sums = {side: dict.fromkeys(ROLES, 0.0) for side in SIDES}
-    for device, value in table.items():
-        match = MIM.match(device.lower())
-        if not match:
+    Extraction renames the devices, so the nets decide. Only the drawn MIMs count, so wire loads and
+    layout coupling never enter the reference. Dummies, with both plates on one net, are left out.
+    """
+    roles = {tuple(reversed(corenet.plate_nodes(role, side))): (role, side)
+             for role in ROLES for side in SIDES}
+    found = {}
+    for line in runfiles.subckt(netlist_text, "colnotch_core")[1]:
+        words = line.lower().split()
+        if corenet.MIM not in words[1:]:
             continue
-        role, side = match.group(1).upper(), match.group(2)
-        if role not in ROLES:
-            raise runfiles.RunError(f"{device} belongs to no capacitor role of the core")
-        sums[side][role] += value
+        name, top, bottom = words[:3]
+        if top == bottom:
+            continue
+        if (top, bottom) not in roles:
+            raise runfiles.RunError(f"MIM {name} of colnotch_core has its plates on {top} and "
+                                    f"{bottom}, which are no capacitor's top and bottom plate")
+        found[name] = roles[top, bottom]
+    if not found:
+        raise runfiles.RunError("colnotch_core holds no MIM device")
+    return found
+
+
+def device_path(name):
+    return f"c.{CORE_PATH}.{name}.c1"
+
+
+def capacitor_prints(devices):
+    """A control block that prints every MIM device of the core as ngspice evaluates it.
+
+    'show c' cuts device names to 20 characters, so each device is printed by its full name.
+    """
+    return [".control"] + [f"print @{device_path(name)}[capacitance]" for name in devices] + [".endc"]
+
+
+def deck(header, netlist, vdd, devices, source=DECK_SOURCE):
+    """The step deck with signoff's header and netlist, the top level and the core's MIM prints."""
+    lines = Path(source).read_text().split("\n")
+    text = [lines[0], f".include {header}", f".include {netlist}", f".include {TOP}"]
+    text += capacitor_prints(devices)
+    text += [line for line in lines[1:] if not line.lower().startswith(".include")]
+    # signoff's own decks set the corner's supply last in the same way
+    text.append(f".param vdd={vdd}")
+    return "\n".join(text) + "\n"
+
+
+def drawn_capacitors(values, devices):
+    """{side: {role: farads}} summed over the MIM devices of colnotch_core that the run printed."""
+    sums = {side: dict.fromkeys(ROLES, 0.0) for side in SIDES}
+    for name, (role, side) in devices.items():
+        path = device_path(name)
+        if path not in values:
+            raise runfiles.RunError(f"the run printed no capacitance for {path}")
+        sums[side][role] += values[path]
     for side in SIDES:
         empty = [role for role in ROLES if sums[side][role] <= 0]
         if empty:
@@ -88,13 +139,16 @@ def peaks(time, signals, period, step_time, cycles=HOLD_CYCLES):
 
 
 def main():
-    folder = runfiles.run_folder()
-    log = runfiles.read_text(folder / "run.log")
-    found = runfiles.figures(log, ["period_s", "step_time_s"])
-    caps = drawn_capacitors(runfiles.printed_parameters(log, "capacitance"))
-    time, (output, inputs, first) = runfiles.waveforms(folder / "step.dat", 3)
+    folder, header, netlist, vdd = runfiles.signoff_environment()
+    devices = core_capacitors(netlist.read_text(errors="replace"))
+    log = runfiles.simulate(folder, DECK, deck(header.resolve(), netlist.resolve(), vdd, devices),
+                            LOG, (WAVES,))
+    found = runfiles.figures(log, ["period_s", "step_time_s", "power_mw"])
+    caps = drawn_capacitors(runfiles.printed_parameters(log, "capacitance"), devices)
+    time, (output, inputs, first) = runfiles.waveforms(folder / WAVES, 3)
     error, worst = tracking(time, output, inputs, caps, found["period_s"], found["step_time_s"])
     out1, out2 = peaks(time, [first, output], found["period_s"], found["step_time_s"])
+    print(f"power_mw = {found['power_mw']:.5f}")
     print(f"out1_peak_v = {out1:.4f}")
     print(f"out2_peak_v = {out2:.4f}")
     print(f"error_cycle = {worst}")

@@ -185,7 +185,7 @@ def test_a_delayed_branch_wired_undelayed_fails_on_its_sign(tmp_path):
 def test_a_netlist_without_the_core_fails(tmp_path):
     netlist = tmp_path / "empty.spice"
     netlist.write_text("* nothing\n")
-    with pytest.raises(capbench.BenchError, match="no .subckt colnotch_core"):
+    with pytest.raises(runfiles.RunError, match="no .subckt colnotch_core"):
         measure(tmp_path, netlist)
 
 
@@ -199,7 +199,7 @@ def test_a_core_with_a_missing_port_fails(tmp_path):
 def test_an_ngspice_error_fails(tmp_path):
     netlist = tmp_path / "broken.spice"
     netlist.write_text(STAND_IN.read_text().replace("sw vt=0.9", "nomodel vt=0.9"))
-    with pytest.raises(capbench.BenchError):
+    with pytest.raises(runfiles.RunError, match="ngspice"):
         measure(tmp_path, netlist)
 
 

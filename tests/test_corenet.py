@@ -14,7 +14,6 @@ def mims(text):
 def test_committed_core_is_the_generator_output():
     table = calc.read_table()
     assert corenet.NETLIST.read_text() == corenet.netlist(table)
-    assert corenet.CAPACITOR_PRINTS.read_text() == corenet.capacitor_prints(table)
 
 
 def test_every_mim_has_its_top_plate_on_the_summing_node_side():

@@ -83,22 +83,73 @@ def test_a_half_sized_gain_capacitor_is_caught():
     assert error > 10
 
 
+CORE = """.subckt colnotch_core vdd vss inp inn vcm vcmi s1p s1n o1p o1n s2p s2n o2p o2n
++ p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n hold hold_n
+X0 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=2.5 l=37.585
+X1 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=2.5 l=37.585
+X2 g_right_p g_left_p sky130_fd_pr__cap_mim_m3_1 w=4.19 l=5.61
+X3 vss vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=37.585
+X4 g_left_p inp vdd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+C5 s1p vss 3f
+.ends colnotch_core
+"""
+
+
+def test_core_capacitors_are_found_by_their_plates_nets_and_dummies_left_out():
+    devices = step.core_capacitors("* extracted\n" + CORE)
+    assert devices == {"x0": ("D", "p"), "x1": ("D", "p"), "x2": ("G", "p")}
+
+
+def test_a_mim_with_its_plates_swapped_fails():
+    swapped = CORE.replace("X2 g_right_p g_left_p", "X2 g_left_p g_right_p")
+    with pytest.raises(runfiles.RunError, match="x2"):
+        step.core_capacitors(swapped)
+
+
+def test_a_netlist_without_the_core_fails():
+    with pytest.raises(runfiles.RunError, match="colnotch_core"):
+        step.core_capacitors(CORE.replace("colnotch_core", "colnotch_other"))
+
+
 def test_drawn_capacitors_sum_the_core_mims_only():
-    table = {"c.xdut.xcore.xcd_p_001.c1": 1e-12, "c.xdut.xcore.xcd_p_002.c1": 2e-12,
-             "c.xdut.cws1p": 5e-12}
-    for role in "GCBIAE":
-        table[f"c.xdut.xcore.xc{role.lower()}_p_f1.c1"] = 1e-13
-    for role in "DGCBIAE":
-        table[f"c.xdut.xcore.xc{role.lower()}_n_001.c1"] = 3e-13
-    caps = step.drawn_capacitors(table)
+    devices = {"x0": ("D", "p"), "x1": ("D", "p")}
+    values = {"c.xdut.xcore.x0.c1": 1e-12, "c.xdut.xcore.x1.c1": 2e-12, "c.xdut.cws1p": 5e-12}
+    for index, role in enumerate("GCBIAE"):
+        devices[f"xp{index}"] = (role, "p")
+        values[f"c.xdut.xcore.xp{index}.c1"] = 1e-13
+    for index, role in enumerate("DGCBIAE"):
+        devices[f"xn{index}"] = (role, "n")
+        values[f"c.xdut.xcore.xn{index}.c1"] = 3e-13
+    caps = step.drawn_capacitors(values, devices)
     assert caps["p"]["D"] == pytest.approx(3e-12)
     assert caps["n"]["D"] == pytest.approx(3e-13)
+    assert caps["p"]["G"] == pytest.approx(1e-13)
 
 
 def test_a_role_missing_on_one_side_fails():
-    table = {f"c.xdut.xcore.xc{role.lower()}_p_001.c1": 1e-13 for role in "DGCBIAE"}
+    devices = {f"x{role}": (role, "p") for role in "DGCBIAE"}
+    values = {f"c.xdut.xcore.x{role}.c1": 1e-13 for role in "DGCBIAE"}
     with pytest.raises(runfiles.RunError, match="side n"):
-        step.drawn_capacitors(table)
+        step.drawn_capacitors(values, devices)
+
+
+def test_a_device_the_run_did_not_print_fails():
+    devices = {"x0": ("D", "p")}
+    with pytest.raises(runfiles.RunError, match="x0"):
+        step.drawn_capacitors({}, devices)
+
+
+def test_the_deck_prints_every_core_mim_and_takes_the_corner_supply(tmp_path):
+    text = step.deck(tmp_path / "header.spice", tmp_path / "cells.spice", 1.62,
+                     {"x0": ("D", "p"), "x2": ("G", "p")})
+    lines = text.splitlines()
+    assert lines[0] == step.DECK_SOURCE.read_text().splitlines()[0]
+    assert "print @c.xdut.xcore.x0.c1[capacitance]" in lines
+    assert "print @c.xdut.xcore.x2.c1[capacitance]" in lines
+    assert lines[-1] == ".param vdd=1.62"
+    includes = [line for line in lines if line.lower().startswith(".include")]
+    assert includes == [f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'cells.spice'}",
+                        f".include {step.TOP}"]
 
 
 def test_a_run_without_a_step_fails():

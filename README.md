@@ -53,8 +53,8 @@ outputs so that the passband is not inverted.
 | colnotch_seq | `rtl/colnotch_seq.sv` | synchronises en, starts the clocks, holds the integrators for 8 cycles |
 
 The capacitor table `ip/colnotch_captable.csv` is written by the calculator (`python3 -m
-colnotch.calc`), and the core netlist and the bench include `benches/core_capacitors.inc` are typed
-out from it by `python3 -m colnotch.corenet`. All three are generated files and say so. The
+colnotch.calc`), and the core netlist is typed out from it by `python3 -m colnotch.corenet`. Both
+are generated files and say so. The
 sequencer is synthesised by Yosys to sky130_fd_sc_hd cells in the build (`make seq`), and
 `colnotch.seqnet` writes its SPICE from the kit cells' transistor netlists.
 
