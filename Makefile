@@ -4,13 +4,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_SPICE := build/seq/colnotch_seq.spice
 export TMPDIR := /tmp
 
-.PHONY: all build seq generated clkgen test pytest signoff pending clean
+.PHONY: all build seq layout render generated clkgen test pytest signoff pending clean
 
 # build, then the step bench at tt
 all: build
 	signoff sim signoff/colnotch.toml step --corner tt
 
-build: seq
+build: seq layout
 
 seq: $(SEQ_SPICE)
 
@@ -23,6 +23,14 @@ build/seq/colnotch_seq.json: rtl/colnotch_seq.sv syn/seq.ys
 
 $(SEQ_SPICE): build/seq/colnotch_seq.json colnotch/seqnet.py
 	$(PYTHON) -m colnotch.seqnet $< $@
+
+# drawn core, from the capacitor table
+layout:
+	$(PYTHON) -m layout.core
+
+# committed picture of the drawn core
+render: layout
+	$(PYTHON) -m layout.render
 
 # committed generated files: capacitor table and core netlist
 generated:
