@@ -1,5 +1,6 @@
 """Layout of colnotch_core, drawn with klayout.db from the capacitor table."""
 
+import math
 import pathlib
 import sys
 from dataclasses import dataclass
@@ -19,33 +20,63 @@ LAYERS = {
 }
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
+
 # Capacitor arrays, um
 UNIT_W, UNIT_L = calc.UNIT_W, calc.UNIT_L
-SLOTS = 6               # strips a column
-PITCH = 4.1             # 2.5 um strip and a 1.6 um gap that carries one met4 lead
-GAP = PITCH - UNIT_W
+ROWS = 6
+PIECE_ROW = 2           # holds the switched capacitors and the fractions
+GAP = 1.6               # capm.2b asks 1.48 um between strips on separate plates; a 0.4 um lead fits
+PITCH = UNIT_W + GAP
 LEAD = 0.4
-STRIP_GAP = 0.84        # capm.2a, strips on one bottom plate
-# Between bottom plates: 1.34 um from met3 to a foreign capm (Magic) past the via landing
-PLATE_GAP = 2.0
-ENCLOSURE = 0.14        # capm.3, and capm.4 for via3 on capm
-LANDING = 0.5           # met3 past capm that carries the via3 row of a bottom plate
-VIA_PITCH = 2.5         # via3 on capm along a strip
-JOG = (0.3, 0.7)        # met4 turn into the gap, clear of the plate's end
+ENCLOSURE = 0.14        # capm.3
+LANDING = 0.5           # met3 past capm at the driven end, under the plate's via3 row
+# Piece to filler: Magic wants 1.34 um from met3 to a foreign capm; the piece's lead turns in
+# the middle, away from both plates.
+PLATE_GAP = 3.0
+CLEAR = 1.6             # capm end to the edge of the first channel track (Magic's 1.34 um)
+CONTACT_PITCH = 0.67
+CONTACTS_PER_UNIT = 4
+# Magic counts met4 over a plate as coupling to it, capm or not. A lone contact (G, A) shows
+# 0.33% of its capacitor that way, twice a unit's four side by side, so grouped contacts reach
+# this far into their strip to give every capacitor the same share and keep the ratios.
+REACH = 1.15
+# Channel stubs of the rows on the two sides of a channel sit 1.4 um apart, so they never meet.
+STUB_OFFSET = 0.7
+TRUNK_PITCH = 1.0
 
 # Bands, um
 TRACK_W, TRACK_PITCH = 0.6, 1.2
 CLOCK_W, CLOCK_PITCH = 0.4, 0.8
-TRACK_CLEAR = 2.0       # first met3 track from a dummy capm (capm.2b_a and Magic's 1.34)
 SD_PITCH = 0.85         # source/drain columns, with room for a gate stub between met1 strips
 STRIP = 0.26            # met1 over a source/drain, encloses via1 by 0.055
 CELL_PITCH = 6.0
-EDGE = 3.0              # vss lead west of the arrays, hold lead east of them
+EDGE = 4.0              # trunks from the arrays: Magic's sidewall halo is 8 um
+
+# Nets of each integrator; a channel track carries one net of each, over its own array only.
+FIRST, SECOND = "CG", "AE"
+
+
+def switched(roles, plate):
+    return [corenet.plate_nodes(role, side)[plate] for role in roles for side in calc.SIDES]
+
+
+NETS = {
+    "signal": (["o1p", "o1n"] + switched(FIRST, 0), ["o2p", "o2n", "inp", "inn"] + switched(SECOND, 0)),
+    "summing": (["s1p", "s1n"] + switched(FIRST, 1), ["s2p", "s2n"] + switched(SECOND, 1)),
+}
+SIGNAL_TRACKS = [["o1p", "o2p"], ["o1n", "o2n"], ["inp"], ["inn"]]
+SUMMING_TRACKS = [["s1p", "s2p"], ["s1n", "s2n"]]
+LEFT_TRACKS = [list(pair) for pair in zip(switched(FIRST, 0), switched(SECOND, 0))]
+RIGHT_TRACKS = [list(pair) for pair in zip(switched(FIRST, 1), switched(SECOND, 1))]
 
 
 def nm(value):
     """um to database units on the 5 nm grid."""
     return int(round(value * 200)) * 5
+
+
+def snap(value):
+    return nm(value) / 1000
 
 
 class Drawing:
@@ -60,17 +91,10 @@ class Drawing:
         shape = db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1)))
         self.cell.shapes(self.index[layer]).insert(shape)
 
-    def sized(self, layer, x0, y0, w, l):
-        """A box of exactly w by l from a corner on the grid."""
-        left, bottom = nm(x0), nm(y0)
-        self.cell.shapes(self.index[layer]).insert(db.Box(left, bottom, left + nm(w), bottom + nm(l)))
-
-    def box_nm(self, layer, x0, y0, x1, y1):
-        self.cell.shapes(self.index[layer]).insert(db.Box(x0, y0, x1, y1))
-
     def square(self, layer, x, y, size):
         left, bottom = nm(x - size / 2), nm(y - size / 2)
-        self.box_nm(layer, left, bottom, left + nm(size), bottom + nm(size))
+        self.cell.shapes(self.index[layer]).insert(db.Box(left, bottom, left + nm(size),
+                                                          bottom + nm(size)))
 
     def label(self, layer, text, x, y):
         self.cell.shapes(self.text[layer]).insert(db.Text(text, nm(x), nm(y)))
@@ -83,264 +107,418 @@ class Drawing:
             self.square("via2", x, y, 0.2)
 
 
-# Capacitor columns
+# Cells of the arrays
 
 @dataclass
-class Segment:
-    strips: list                # (w, l), north to south
-    top: str = ""               # capm net, on the summing-node side; empty for dummies
-    bottom: str = ""            # met3 plate net, on the driven side
-    side: int = 0               # gap that carries both leads: -1 west, +1 east
-    landing: int = 1            # dummies: end (+1 north, -1 south) of the plate's via row
+class Strip:
+    w: float
+    l: float
+    top: str = ""           # capm net, on the summing-node side; empty for a dummy on vss
+    bottom: str = ""        # met3 plate net, on the driven side
 
-    @property
-    def height(self):
-        return sum(l for _, l in self.strips) + STRIP_GAP * (len(self.strips) - 1)
+    def contacts(self):
+        """Top-plate contacts, four to a unit and in proportion for a piece."""
+        value = (self.w + 0.15) * (self.l + 0.15) / ((UNIT_W + 0.15) * (UNIT_L + 0.15))
+        return max(1, round(CONTACTS_PER_UNIT * value))
+
+
+@dataclass
+class Cell:
+    strips: list            # the strip at the driven end, then a dummy filling the row
+    lead: int = 0           # gap of a short piece's top-plate lead: -1 west, +1 east
 
     @property
     def width(self):
-        return max(w for w, _ in self.strips)
+        return max(s.w for s in self.strips)
+
+
+def unit_cell(role, side):
+    bottom, top = corenet.plate_nodes(role, side)
+    return Cell([Strip(UNIT_W, UNIT_L, top, bottom)])
+
+
+def dummy_cell():
+    return Cell([Strip(UNIT_W, UNIT_L)])
+
+
+def piece_cell(role, side, cap, lead):
+    bottom, top = corenet.plate_nodes(role, side)
+    strips = [Strip(cap.piece_w, cap.piece_l, top, bottom)]
+    rest = round(UNIT_L - cap.piece_l - PLATE_GAP, 3)
+    if rest < 5.0:
+        return Cell(strips)
+    return Cell(strips + [Strip(UNIT_W, rest)], lead)
+
+
+def spread(counts):
+    """Roles interleaved in proportion to their counts."""
+    keyed = sorted(((n + 0.5) / count, role) for role, count in counts.items()
+                   for n in range(count))
+    return [role for _, role in keyed]
+
+
+def plan(table, roles):
+    """Pairs of cells in each row, from the centre outwards, as (kind, role). The piece row starts
+    with the fractions and the switched capacitors between dummies, and has one pair less."""
+    if roles == "DCG":
+        d, c = table["D", "p"], table["C", "p"]
+        if d.pieces != 2:
+            raise ValueError("the piece row expects two fractions of D a side")
+        # C's units at 0 to 4 and its piece at 6 pitches past the dummy: {0, 2, 6} and {1, 3, 4}
+        # have equal sums, so C's p and n centroids can meet.
+        block = ([("piece", "G"), ("dummy", "")] + [("unit", "C")] * c.units
+                 + [("piece", "D")] + [("piece", "C")] * c.pieces + [("piece", "D")])
+        fill = ["D"] * d.units
+    else:
+        b, i = table["B", "p"], table["I", "p"]
+        block = [("piece", "A"), ("dummy", ""), ("piece", "E"), ("dummy", "")]
+        fill = spread({"B": b.units, "I": i.units})
+    pairs = -(-(len(block) + len(fill) + 1) // ROWS)
+    rows, queue = [], [("unit", role) for role in fill]
+    for row in range(ROWS):
+        size = pairs - 1 if row == PIECE_ROW else pairs
+        cells = list(block) if row == PIECE_ROW else []
+        take = size - len(cells)
+        cells += queue[:take]
+        queue = queue[take:]
+        rows.append(cells + [("dummy", "")] * (size - len(cells)))
+    if queue:
+        raise ValueError(f"{len(queue)} cells do not fit in the rows")
+    return rows
 
 
 @dataclass
-class Column:
+class Placed:
     x: float
-    segments: list
-    flank: float = 0.0          # width of the strips beside the leads
-
-    def __post_init__(self):
-        self.x = nm(self.x) / 1000
-        self.flank = self.flank or max(s.width for s in self.segments)
-
-    @property
-    def height(self):
-        return sum(s.height for s in self.segments) + PLATE_GAP * (len(self.segments) - 1)
+    row: int
+    cell: Cell
 
 
-def units(count):
-    return [(UNIT_W, UNIT_L)] * count
+def weight(cell):
+    strip = cell.strips[0]
+    return (strip.w + 0.15) * (strip.l + 0.15)
 
 
-def pieces(cap):
-    return [(cap.piece_w, cap.piece_l)] * cap.pieces
+def balance(entries):
+    """Signs putting p at +x or -x so that the weighted sum of p's positions is nearest zero:
+    every choice for a few pairs; for many, greedy from the farthest, then the best single or
+    double flips."""
+    terms = [w * x for x, w in entries]
+    if len(terms) <= 16:
+        best = min(range(2 ** len(terms)), key=lambda bits: abs(sum(
+            (1 if bits >> n & 1 else -1) * t for n, t in enumerate(terms))))
+        return [1 if best >> n & 1 else -1 for n in range(len(terms))]
+    signs, total = [], 0.0
+    for t in terms:
+        signs.append(1 if abs(total + t) <= abs(total - t) else -1)
+        total += signs[-1] * t
+    while True:
+        moves = [(abs(total - 2 * signs[i] * terms[i]), (i,)) for i in range(len(terms))]
+        moves += [(abs(total - 2 * signs[i] * terms[i] - 2 * signs[j] * terms[j]), (i, j))
+                  for i in range(len(terms)) for j in range(i + 1, len(terms))]
+        gain, flips = min(moves)
+        if gain >= abs(total) - 1e-9:
+            return signs
+        for i in flips:
+            total -= 2 * signs[i] * terms[i]
+            signs[i] = -signs[i]
 
 
-def segment(role, side, strips, lead_side):
-    bottom, top = corenet.plate_nodes(role, side)
-    return Segment(strips, top, bottom, lead_side)
+def place(table, rows):
+    """Cells of one array, x from its centre. Each pair holds one capacitor's p and n cells
+    mirrored about the centre, so p and n share every row; the side of p is chosen so that
+    their x centroids meet. Dummies close each row."""
+    placed, pairs = [], []
+    for row, kinds in enumerate(rows):
+        placed.append(Placed(0.0, row, dummy_cell()))
+        x, width = 0.0, UNIT_W
+        for kind, role in kinds:
+            w = table[role, "p"].piece_w if kind == "piece" else UNIT_W
+            x = snap(x + width / 2 + GAP + w / 2)
+            width = w
+            pairs.append((x, row, kind, role))
+
+    for role in sorted({role for *_, role in pairs if role}):
+        mine = sorted((p for p in pairs if p[3] == role and p[2] != "dummy"), key=lambda p: -p[0])
+        cells = {side: [piece_cell(role, side, table[role, side], 1) if kind == "piece"
+                        else unit_cell(role, side) for _, _, kind, _ in mine] for side in "pn"}
+        signs = balance([(x, weight(cell)) for (x, *_), cell in zip(mine, cells["p"])])
+        for (x, row, kind, _), sign, p, n in zip(mine, signs, cells["p"], cells["n"]):
+            p.lead, n.lead = (sign, -sign) if p.lead else (0, 0)
+            placed += [Placed(sign * x, row, p), Placed(-sign * x, row, n)]
+    for x, row, kind, _ in pairs:
+        if kind == "dummy":
+            placed += [Placed(x, row, dummy_cell()), Placed(-x, row, dummy_cell())]
+
+    reach = max(abs(p.x) + p.cell.width / 2 for p in placed) + GAP + UNIT_W / 2
+    ring = math.ceil(reach / PITCH - 1e-6) * PITCH
+    for row in range(ROWS):
+        placed += [Placed(-ring, row, dummy_cell()), Placed(ring, row, dummy_cell())]
+    return placed, ring
 
 
-def regular(k, role, side, strips):
-    """A column k pitches from the centre; its leads use the gap on the outer side."""
-    return Column(k * PITCH, [segment(role, side, strips, 1 if k > 0 else -1)])
-
-
-def dummy_strips(length):
-    """Unit strips from the outer end of a length; the innermost may be shorter."""
-    count = int((length + STRIP_GAP) // (UNIT_L + STRIP_GAP))
-    rest = round(length - count * (UNIT_L + STRIP_GAP), 2)
-    return units(count) + ([(UNIT_W, rest)] if rest >= 5.0 else [])
-
-
-def piece_column(x, role, side, cap, lead_side, height):
-    """A fractional capacitor halfway up a column of dummy strips."""
-    piece = segment(role, side, pieces(cap), lead_side)
-    filler = dummy_strips((height - piece.height) / 2 - PLATE_GAP)
-    return Column(x, [Segment(filler, landing=1), piece, Segment(filler[::-1], landing=-1)],
-                  flank=UNIT_W)
-
-
-def mirror_plan(positions, pairs, triple):
-    """{k: (role, side)} for columns at +-k pitches, so that p and n of each capacitor have
-    equal sums of positions. The triple (role, (a, b, a + b)) takes the capacitor with an odd
-    count a side: p at +a, +b and -(a + b), n mirrored. Every other position holds one column
-    on each side of the centre, both of one capacitor and side, spread evenly."""
-    role, (a, b, c) = triple
-    if a + b != c:
-        raise ValueError(f"triple {a}, {b}, {c} does not balance")
-    plan = {a: (role, "p"), -a: (role, "n"), b: (role, "p"), -b: (role, "n"),
-            -c: (role, "p"), c: (role, "n")}
-    free = [k for k in positions if k not in (a, b, c)]
-    spread = sorted(((i + 0.5) / count, name, side)
-                    for name, count in pairs.items() for side in "pn" for i in range(count))
-    if len(spread) != len(free):
-        raise ValueError(f"{len(free)} free positions for {len(spread)} pairs of columns")
-    for k, (_, name, side) in zip(free, spread):
-        plan[k] = plan[-k] = (name, side)
-    return plan
-
-
-def integrator1(table):
-    """D and C around G, and the dummy columns."""
-    d, c, g = table["D", "p"], table["C", "p"], table["G", "p"]
-    whole, rest = divmod(d.units, SLOTS)
-    if whole % 2 or d.pieces != 2 or rest != SLOTS - 1 or c.units + c.pieces != SLOTS:
-        raise ValueError("the table no longer fits the plan of integrator 1")
-    mixed = pieces(d)[:1] + units(rest) + pieces(d)[1:]
-    last = 4 + whole
-    plan = mirror_plan(range(4, last + 1), {"D": (whole - 2) // 2}, ("D", (4, last - 4, last)))
-    columns = [regular(k, role, side, mixed if abs(k) == 4 else units(SLOTS))
-               for k, (role, side) in plan.items()]
-
-    # C in two halves a side, point-symmetric about the centre; each half's leads take its own gap
-    north, south = units(SLOTS // 2), units(c.units - SLOTS // 2) + pieces(c)
-    for sign, upper, lower in ((1, "p", "n"), (-1, "n", "p")):
-        columns.append(Column(3 * sign * PITCH, [segment("C", upper, north, -sign),
-                                                 segment("C", lower, south, sign)]))
-
-    # G pair between two dummy columns
-    offset = GAP / 2 + g.piece_w / 2
-    centre = [(-offset, "p", -1), (offset, "n", 1)]
-    return columns, [("G", side, x, lead) for x, side, lead in centre], 2
-
-
-def integrator2(table):
-    """B and I around A and E, and the dummy columns."""
-    b, i, a, e = (table[role, "p"] for role in "BIAE")
-    if b.units % (2 * SLOTS) or i.units % SLOTS or (i.units // SLOTS) != 5 or b.pieces or i.pieces:
-        raise ValueError("the table no longer fits the plan of integrator 2")
-    last = 3 + b.units // SLOTS + i.units // SLOTS
-    plan = mirror_plan(range(4, last + 1), {"B": b.units // SLOTS // 2, "I": 1},
-                       ("I", (5, last - 5, last)))
-    columns = [regular(k, role, side, units(SLOTS)) for k, (role, side) in plan.items()]
-    inner = GAP / 2 + a.piece_w / 2
-    outer = GAP / 2 + a.piece_w + GAP + e.piece_w / 2
-    centre = [(-outer, "E", "p", -1), (-inner, "A", "p", -1), (inner, "A", "n", 1),
-              (outer, "E", "n", 1)]
-    return columns, [(role, side, x, lead) for x, role, side, lead in centre], 3
-
-
-def complete(table, columns, centre, flank, height):
-    """Add the centre's pieces, the flanking dummy columns and the array's edge columns."""
-    columns = columns + [piece_column(x, role, side, table[role, side], lead, height)
-                         for role, side, x, lead in centre]
-    columns += [Column(sign * flank * PITCH, [Segment(dummy_strips(height))]) for sign in (-1, 1)]
-    outermost = max(columns, key=lambda column: abs(column.x))
-    reach = abs(outermost.x) + outermost.flank / 2 + GAP + UNIT_W / 2
-    columns += [Column(sign * reach, [Segment(dummy_strips(height))]) for sign in (-1, 1)]
-    return sorted(columns, key=lambda column: column.x)
-
-
-def centroids(columns):
-    """{(role, side): (x, y) centroid weighted by capacitance} of one array."""
+def centroids(placed):
+    """{(role, side): x centroid, weighted by capacitance} of one array."""
     sums = {}
-    for column in columns:
-        y = column.height / 2
-        for seg in column.segments:
-            for w, l in seg.strips:
-                if seg.top:
-                    role, side = corenet_role(seg)
-                    value = (w + 0.15) * (l + 0.15)
-                    total = sums.setdefault((role, side), [0.0, 0.0, 0.0])
-                    total[0] += value
-                    total[1] += value * column.x
-                    total[2] += value * (y - l / 2)
-                y -= l + STRIP_GAP
-            y += STRIP_GAP - PLATE_GAP
-    return {key: (x / v, y / v) for key, (v, x, y) in sums.items()}
-
-
-def corenet_role(seg):
-    for role in calc.ROLES:
-        for side in calc.SIDES:
-            if corenet.plate_nodes(role, side) == (seg.bottom, seg.top):
-                return role, side
-    raise ValueError(f"no capacitor between {seg.bottom} and {seg.top}")
+    for p in placed:
+        strip = p.cell.strips[0]
+        if strip.top:
+            for role in calc.ROLES:
+                for side in calc.SIDES:
+                    if corenet.plate_nodes(role, side) == (strip.bottom, strip.top):
+                        total = sums.setdefault((role, side), [0.0, 0.0])
+                        total[0] += weight(p.cell)
+                        total[1] += weight(p.cell) * p.x
+    return {key: x / w for key, (w, x) in sums.items()}
 
 
 # Drawing the arrays
 
-@dataclass
-class Lead:
-    net: str
-    x: float
-    y: float
-    north: bool
+class Frame:
+    """A row's strips start at its summing-node end y and run down (sense 1) or up (-1)."""
+
+    def __init__(self, y, sense):
+        self.y, self.sense = y, sense
+
+    def at(self, v):
+        return self.y - self.sense * v
 
 
-def lead_x(columns, index, side):
-    """Centre of the gap between a column and its neighbour on one side."""
-    column, neighbour = columns[index], columns[index + side]
-    edge = column.x + side * column.flank / 2
-    facing = neighbour.x - side * neighbour.flank / 2
-    return nm((edge + facing) / 2) / 1000
+class Trunk:
+    """Vertical met4 joining one net's tracks at the side of the arrays."""
+
+    def __init__(self, x):
+        self.x, self.ys = x, []
+
+    def draw(self, d):
+        d.box("met4", self.x - LEAD / 2, min(self.ys) - 0.25, self.x + LEAD / 2, max(self.ys) + 0.25)
+        for y in self.ys:
+            d.square("via3", self.x, y, 0.2)
 
 
-def strip_vias(d, x, top, l):
-    count = int((l - 0.8) // VIA_PITCH) + 1
-    first = top - l / 2 + (count - 1) * VIA_PITCH / 2
+class Channel:
+    """met3 tracks between two rows, listed from the bottom with the row each serves ('lower',
+    'upper') or None for both; a met4 stub drops from each strip onto its track."""
+
+    def __init__(self, d, tracks, y_lo):
+        self.d = d
+        self.y_lo = y_lo
+        self.tracks = [(nets, owner, snap(y_lo + CLEAR + TRACK_W / 2 + n * TRACK_PITCH))
+                       for n, (nets, owner) in enumerate(tracks)]
+        self.y_hi = snap(y_lo + 2 * CLEAR + (len(tracks) - 1) * TRACK_PITCH + TRACK_W)
+        self.points = {}
+
+    def connect(self, net, x, y_from):
+        side = "lower" if y_from < self.y_lo + CLEAR else "upper"
+        options = [(abs(y - y_from), n) for n, (nets, owner, y) in enumerate(self.tracks)
+                   if net in nets and owner in (None, side)]
+        if not options:
+            raise ValueError(f"no track for {net} in the channel at y = {self.y_lo:.2f}")
+        n = min(options)[1]
+        y = self.tracks[n][2]
+        self.d.box("met4", x - LEAD / 2, y_from, x + LEAD / 2, y + (0.25 if y > y_from else -0.25))
+        self.d.square("via3", x, y, 0.2)
+        self.points.setdefault((n, net), []).append(x)
+
+    def draw(self, trunks):
+        spans = {}
+        for (n, net), xs in self.points.items():
+            y = self.tracks[n][2]
+            xs = xs + [trunks[net].x]
+            self.d.box("met3", min(xs) - 0.3, y - TRACK_W / 2, max(xs) + 0.3, y + TRACK_W / 2)
+            trunks[net].ys.append(y)
+            spans.setdefault(n, []).append((min(xs) - 0.3, max(xs) + 0.3))
+        for n, pieces in spans.items():
+            pieces.sort()
+            for (_, end), (start, _) in zip(pieces, pieces[1:]):
+                if start - end < 1.0:
+                    raise ValueError(f"nets sharing the track at y = {self.tracks[n][2]} meet")
+
+
+def channel_tracks(j):
+    """Nets of channel j (channel 0 lies under row 0), from the bottom. The two channels of the
+    piece row give it tracks of its own, because its cells are off the other rows' pitch."""
+    nets = SIGNAL_TRACKS if j % 2 == 0 else SUMMING_TRACKS
+    if j == PIECE_ROW:
+        body = ([(t, "lower") for t in nets] + [(t, "upper") for t in nets]
+                + [(t, "upper") for t in LEFT_TRACKS])
+    elif j == PIECE_ROW + 1:
+        body = ([(t, "lower") for t in RIGHT_TRACKS] + [(t, "lower") for t in nets]
+                + [(t, "upper") for t in nets])
+    else:
+        body = [(t, None) for t in nets]
+    return [(["vss"], None)] + body + [(["vss"], None)]
+
+
+def spine(d, x, frame, start, length):
+    """Dummy strip: capm, via3 along it and met4 down to its plate contact."""
+    d.box("met4", x - LEAD / 2, frame.at(start + 0.2), x + LEAD / 2, frame.at(start + length + 0.465))
+    count = int((length - 0.8) // 2.5) + 1
     for n in range(count):
-        d.square("via3", x, first - n * VIA_PITCH, 0.2)
+        d.square("via3", x, frame.at(start + length / 2 + (n - (count - 1) / 2) * 2.5), 0.2)
 
 
-def plate_vias(d, x, y):
+def plate_contact(d, x, frame, end, reach):
+    """via3 row on the landing past a strip's driven end, met4 pad out to reach."""
     for dx in (-0.8, -0.4, 0.0, 0.4, 0.8):
-        d.square("via3", x + dx, y, 0.2)
+        d.square("via3", x + dx, frame.at(end + 0.3), 0.2)
+    d.box("met4", min(x - 0.965, reach - LEAD / 2), frame.at(end + 0.135),
+          max(x + 0.965, reach + LEAD / 2), frame.at(end + 0.465))
 
 
-def draw_segment(d, x, top, seg, row, lead):
-    """One segment from its top edge down; returns its leads. row is the inner edge of the
-    dummy row on the side of a dummy's landing."""
-    y = top
-    lefts, rights = [], []
-    for w, l in seg.strips:
-        left = nm(x - w / 2)
-        d.box_nm("capm", left, nm(y - l), left + nm(w), nm(y))
-        strip_vias(d, x, y, l)
-        lefts.append(left)
-        rights.append(left + nm(w))
-        y -= l + STRIP_GAP
-    bottom = y + STRIP_GAP
-    west, east = min(lefts) - nm(ENCLOSURE), max(rights) + nm(ENCLOSURE)
+def draw_cell(d, x, frame, cell, summing, signal, offset):
+    strip = cell.strips[0]
+    w, l = strip.w, strip.l
+    start = UNIT_L - l
+    left = snap(x - w / 2)
+    d.box("capm", left, frame.at(start), left + w, frame.at(UNIT_L))
+    d.box("met3", left - ENCLOSURE, frame.at(start - ENCLOSURE), left + w + ENCLOSURE,
+          frame.at(UNIT_L + LANDING))
+    stub = snap(x + offset)
 
-    if not seg.top:
-        north = seg.landing > 0
-        d.box_nm("met3", west, nm(bottom - (ENCLOSURE if north else LANDING)),
-                 east, nm(top + (LANDING if north else ENCLOSURE)))
-        landing = top + 0.3 if north else bottom - 0.3
-        plate_vias(d, x, landing)
-        d.box("met4", x - 0.965, landing - 0.165, x + 0.965, landing + 0.165)
-        if north:
-            d.box("met4", x - LEAD / 2, bottom + 0.2, x + LEAD / 2, row + 0.2)
-        else:
-            d.box("met4", x - LEAD / 2, row - 0.2, x + LEAD / 2, top - 0.2)
-        return []
+    # top plate: contacts at the summing-node end, a bar past the plate, on to the channel; a
+    # short piece's lead climbs the gap beside its filler
+    if strip.top:
+        count = strip.contacts()
+        xs = [snap(x + (n - (count - 1) / 2) * CONTACT_PITCH) for n in range(count)]
+        target = snap(x + cell.lead * (cell.width / 2 + GAP / 2)) if cell.lead else stub
+        turn = start - (PLATE_GAP / 2 if cell.lead else 0.7)
+        reach = REACH if count > 1 else 0.0
+        for xc in xs:
+            d.square("via3", xc, frame.at(start + 0.25), 0.2)
+            d.box("met4", xc - 0.165, frame.at(start + 0.415 + reach), xc + 0.165,
+                  frame.at(turn - 0.2))
+        d.box("met4", min(xs[0] - 0.165, target - LEAD / 2), frame.at(turn + 0.2),
+              max(xs[-1] + 0.165, target + LEAD / 2), frame.at(turn - 0.2))
+        d.box("met4", target - LEAD / 2, frame.at(turn), target + LEAD / 2, frame.at(-0.7))
+        summing.connect(strip.top, target, frame.at(-0.7))
+    else:
+        spine(d, x, frame, 0.0, l)
 
-    # top plate: spine along the strips, turned into the gap past the plate's end
-    d.box_nm("met3", west, nm(bottom - LANDING), east, nm(top + ENCLOSURE))
-    d.box("met4", x - LEAD / 2, bottom + 0.2, x + LEAD / 2, top + JOG[1])
-    d.box("met4", min(x, lead) - LEAD / 2, top + JOG[0], max(x, lead) + LEAD / 2, top + JOG[1])
-    # bottom plate: via row on the landing, pad turned into the same gap
-    plate_vias(d, x, bottom - 0.3)
-    d.box("met4", min(x - 0.965, lead - LEAD / 2), bottom - 0.465,
-          max(x + 0.965, lead + LEAD / 2), bottom - 0.135)
-    return [Lead(seg.top, lead, top + JOG[0], True), Lead(seg.bottom, lead, bottom - 0.135, False)]
+    # bottom plate: via row on the landing at the driven end
+    plate_contact(d, x, frame, UNIT_L, stub)
+    signal.connect(strip.bottom or "vss", stub, frame.at(UNIT_L + 0.3))
 
-
-def draw_array(d, columns, x0, half):
-    leads = []
-    for index, column in enumerate(columns):
-        top = nm(column.height / 2) / 1000
-        for seg in column.segments:
-            row = (half + PLATE_GAP) * seg.landing
-            lead = lead_x(columns, index, seg.side) if seg.top else 0.0
-            leads += draw_segment(d, x0 + column.x, top, seg, row, x0 + lead)
-            top -= seg.height + PLATE_GAP
-    return leads
+    # filler towards the summing node, tied to that channel's vss track
+    for filler in cell.strips[1:]:
+        d.box("capm", x - UNIT_W / 2, frame.at(0), x + UNIT_W / 2, frame.at(filler.l))
+        d.box("met3", x - UNIT_W / 2 - ENCLOSURE, frame.at(-ENCLOSURE),
+              x + UNIT_W / 2 + ENCLOSURE, frame.at(filler.l + LANDING))
+        for dx in (-0.8, -0.4, 0.0, 0.4, 0.8):
+            d.square("via3", x + dx, frame.at(filler.l + 0.3), 0.2)
+        d.box("met4", x - 0.965, frame.at(filler.l + 0.135), x + 0.965, frame.at(filler.l + 0.465))
+        spine(d, x, frame, 0.0, filler.l)
+        d.box("met4", stub - LEAD / 2, frame.at(0.2), stub + LEAD / 2, frame.at(-0.7))
+        summing.connect("vss", stub, frame.at(-0.7))
 
 
-def draw_dummy_rows(d, xs, half, west, east):
-    """A row of dummy units beyond each end of the columns, on one met3 plate a row."""
-    inner = half + PLATE_GAP
-    for sign in (1, -1):
-        outer = inner + UNIT_L
-        d.box("met3", west, sign * (inner - ENCLOSURE), east, sign * (outer + LANDING))
-        for x in xs:
-            d.sized("capm", x - UNIT_W / 2, inner if sign > 0 else -outer, UNIT_W, UNIT_L)
-            strip_vias(d, x, outer if sign > 0 else -inner, UNIT_L)
-            plate_vias(d, x, sign * (outer + 0.3))
-            d.box("met4", x - 1.15, sign * inner, x + 1.15, sign * (outer + 0.465))
-    return inner + UNIT_L
+def stack_to_met4(d, x, y, start="met1"):
+    """Vias from met1 (or met2) up to a met4 lead at (x, y)."""
+    if start == "met1":
+        d.square("via1", x, y, 0.15)
+    d.square("met2", x, y, 0.37)
+    d.square("via2", x, y, 0.2)
+    d.square("met3", x, y, 0.5)
+    d.square("via3", x, y, 0.2)
+
+
+NORTH_CLOCKS = ["p1", "p2", "hold", "p1_n", "p2_n"]
+SOUTH_PCLOCKS = ["p2d_n", "p1d_n", "hold_n"]
+SOUTH_NCLOCKS = ["p2d", "p1d", "hold"]
+
+
+def layout_core(table):
+    d = Drawing("colnotch_core")
+    arrays = [place(table, plan(table, roles)) for roles in ("DCG", "BIAE")]
+    (cells1, ring1), (cells2, ring2) = arrays
+    edge = UNIT_W / 2 + ENCLOSURE + EDGE
+    # Summing-node trunks of both integrators rise in a corridor between the arrays, with the
+    # hold line in its middle; the driven side's trunks go down outside the arrays.
+    sums = [NETS["summing"][0], NETS["summing"][1]]
+    corridor = 2 * edge + (len(sums[0]) + len(sums[1]) + 1) * TRUNK_PITCH + 2 * EDGE
+    centres = [0.0, snap(ring1 + corridor + ring2)]
+
+    # rows and channels, bottom up, between a row of dummies at each end
+    channels, frames = [], []
+    y = UNIT_L
+    for j in range(ROWS + 1):
+        channels.append(Channel(d, channel_tracks(j), y))
+        y = channels[-1].y_hi
+        if j < ROWS:
+            frames.append(Frame(y + UNIT_L, 1) if j % 2 == 0 else Frame(y, -1))
+            y += UNIT_L
+    bottom, top = Frame(0.0, -1), Frame(y + UNIT_L, 1)
+
+    for x0, (cells, ring) in zip(centres, arrays):
+        for p in cells:
+            frame = frames[p.row]
+            up = frame.sense > 0
+            summing = channels[p.row + 1] if up else channels[p.row]
+            signal = channels[p.row] if up else channels[p.row + 1]
+            offset = 0.0 if p.row == PIECE_ROW else -frame.sense * STUB_OFFSET
+            draw_cell(d, x0 + p.x, frame, p.cell, summing, signal, offset)
+        for k in range(round(2 * ring / PITCH) + 1):
+            x = snap(x0 - ring + k * PITCH)
+            draw_cell(d, x, bottom, dummy_cell(), None, channels[0], STUB_OFFSET)
+            draw_cell(d, x, top, dummy_cell(), None, channels[-1], -STUB_OFFSET)
+
+    # trunks
+    west, east = -ring1 - edge, centres[1] + ring2 + edge
+    inner = [ring1 + edge, centres[1] - ring2 - edge]
+    trunks = {net: Trunk(snap(west - n * TRUNK_PITCH))
+              for n, net in enumerate(["vss"] + NETS["signal"][0])}
+    trunks.update({net: Trunk(snap(east + n * TRUNK_PITCH))
+                   for n, net in enumerate(NETS["signal"][1])})
+    trunks.update({net: Trunk(snap(inner[0] + n * TRUNK_PITCH)) for n, net in enumerate(sums[0])})
+    trunks.update({net: Trunk(snap(inner[1] - n * TRUNK_PITCH)) for n, net in enumerate(sums[1])})
+    for channel in channels:
+        channel.draw(trunks)
+    vss_x = trunks["vss"].x
+    hold_x = snap((inner[0] + inner[1]) / 2)
+
+    # switch bands
+    driven = NETS["signal"][0] + NETS["signal"][1]
+    node_side = sums[0] + sums[1]
+    south = Band([[net] for net in driven + ["vcm", "vdd"]], -(CLEAR + TRACK_W / 2), -TRACK_PITCH)
+    north = Band([[net] for net in node_side + ["vcmi"]], top.y + CLEAR + TRACK_W / 2,
+                 TRACK_PITCH)
+    for band, nets in ((south, driven), (north, node_side)):
+        for net in nets:
+            band.connect(net, trunks[net].x)
+            trunks[net].ys.append(band.y[net])
+    tgs = [south_switches(FIRST, "o1"), south_switches(SECOND, "o2")]
+    south_groups = [(-ring1 + 2.0 + 2 * CELL_PITCH, tgs[0]),
+                    (centres[1] + ring2 - 2.0 - 2 * CELL_PITCH, tgs[1])]
+    nmos = [north_switches(FIRST, "s1"), north_switches(SECOND, "s2")]
+    north_groups = [(inner[0] - 4.0 - 2.5 * CELL_PITCH, nmos[0]),
+                    (inner[1] + 4.0 + 2.5 * CELL_PITCH, nmos[1])]
+    nclock_y, nreach, ntap_y = draw_north(d, north_groups, north, north.y["vcmi"] + TRACK_W / 2)
+    pclock_y, sclock_y, sreach, ptap_y = draw_south(d, south_groups, south,
+                                                    south.y["vdd"] - TRACK_W / 2)
+    north.draw(d)
+    south.draw(d)
+
+    # clocks, hold joined north to south through the corridor
+    nreach["hold"] = max(nreach["hold"], hold_x + 0.3)
+    sreach["hold"] = max(sreach["hold"], hold_x + 0.3)
+    clock_lines(d, NORTH_CLOCKS, nclock_y["p1"], CLOCK_PITCH, north_groups[0][0] - 24.0, nreach)
+    clock_lines(d, SOUTH_PCLOCKS, pclock_y["p2d_n"], -CLOCK_PITCH, -ring1 - 4.0, sreach)
+    clock_lines(d, SOUTH_NCLOCKS, sclock_y["p2d"], -CLOCK_PITCH, -ring1 - 4.0, sreach)
+    d.box("met4", hold_x - 0.3, sclock_y["hold"] - 0.3, hold_x + 0.3, nclock_y["hold"] + 0.3)
+    for y in (sclock_y["hold"], nclock_y["hold"]):
+        stack_to_met4(d, hold_x, y, start="met2")
+
+    # substrate taps, tied to the vss trunk
+    tap_strip(d, vss_x + 1.0, east, ntap_y, "psdm", rail=True)
+    tap_strip(d, vss_x + 1.0, east, ptap_y, "psdm", rail=True)
+    for y in (ntap_y, ptap_y):
+        d.box("met1", vss_x - 0.3, y - 0.145, vss_x + 1.2, y + 0.145)
+        stack_to_met4(d, vss_x, y)
+        trunks["vss"].ys.append(y)
+    for trunk in trunks.values():
+        trunk.draw(d)
+    d.label("met4", "vss", vss_x, channels[0].tracks[0][2])
+    return d, arrays
 
 
 # Switches
@@ -464,17 +642,6 @@ class Band:
                     raise ValueError(f"tracks of {row} overlap")
 
 
-NORTH_TRACKS = [["s1p", "s2p"], ["s1n", "s2n"], ["c_right_p", "a_right_p"],
-                ["c_right_n", "a_right_n"], ["g_right_p", "e_right_p"],
-                ["g_right_n", "e_right_n"], ["vcmi"]]
-SOUTH_TRACKS = [["o1p"], ["o1n"], ["o2p"], ["o2n"], ["inp"], ["inn"], ["c_left_p", "a_left_p"],
-                ["c_left_n", "a_left_n"], ["g_left_p", "e_left_p"], ["g_left_n", "e_left_n"],
-                ["vcm"], ["vdd"]]
-NORTH_CLOCKS = ["p1", "p2", "hold", "p1_n", "p2_n"]
-SOUTH_PCLOCKS = ["p2d_n", "p1d_n", "hold_n"]
-SOUTH_NCLOCKS = ["p2d", "p1d", "hold"]
-
-
 def clock_lines(d, names, y0, step, west, reach):
     """met2 clock lines from the west edge to the last gate on each; returns their heights."""
     ys = {name: y0 + step * n for n, name in enumerate(names)}
@@ -551,92 +718,21 @@ def draw_south(d, groups, band, base):
     return pclocks, nclocks, reach, nclocks[SOUTH_NCLOCKS[-1]] - 1.0
 
 
-def stack_to_met4(d, x, y, start="met1"):
-    """Vias from met1 (or met2) up to a met4 lead at (x, y)."""
-    if start == "met1":
-        d.square("via1", x, y, 0.15)
-    d.square("met2", x, y, 0.37)
-    d.square("via2", x, y, 0.2)
-    d.square("met3", x, y, 0.5)
-    d.square("via3", x, y, 0.2)
-
-
-def layout_core(table):
-    d = Drawing("colnotch_core")
-    plans = [integrator1(table), integrator2(table)]
-    half = max(column.height for columns, _, _ in plans for column in columns) / 2
-    arrays = [complete(table, columns, centre, flank, 2 * half) for columns, centre, flank in plans]
-
-    # arrays side by side, one dummy pitch apart
-    extent = [max(abs(c.x) + c.flank / 2 + ENCLOSURE for c in columns) for columns in arrays]
-    centres = [0.0, extent[0] + GAP + extent[1]]
-    centres[1] = nm(centres[1] + (UNIT_W - 2 * ENCLOSURE)) / 1000
-    west, east = -extent[0], centres[1] + extent[1]
-    leads = []
-    xs = []
-    for x0, columns in zip(centres, arrays):
-        leads += draw_array(d, columns, x0, half)
-        xs += [x0 + c.x for c in columns]
-    vss_x, hold_x = west - EDGE, east + EDGE
-    outer = draw_dummy_rows(d, xs, half, vss_x - 0.3, east)
-
-    # tracks, leads and switches
-    north = Band(NORTH_TRACKS, outer + LANDING + TRACK_CLEAR, TRACK_PITCH)
-    south = Band(SOUTH_TRACKS, -(outer + LANDING + TRACK_CLEAR), -TRACK_PITCH)
-    for lead in leads:
-        band = north if lead.north else south
-        y = band.y[lead.net]
-        d.box("met4", lead.x - LEAD / 2, lead.y, lead.x + LEAD / 2, y + (0.25 if lead.north else -0.25))
-        d.square("via3", lead.x, y, 0.2)
-        band.connect(lead.net, lead.x)
-    north_top = north.y["vcmi"] + TRACK_W / 2
-    south_bottom = south.y["vdd"] - TRACK_W / 2
-    nclock_y, nreach, ntap_y = draw_north(
-        d, [(centres[0], north_switches("CG", "s1")), (centres[1], north_switches("AE", "s2"))],
-        north, north_top)
-    pclock_y, sclock_y, sreach, ptap_y = draw_south(
-        d, [(centres[0], south_switches("CG", "o1")), (centres[1], south_switches("AE", "o2"))],
-        south, south_bottom)
-    north.draw(d)
-    south.draw(d)
-
-    # clocks, hold joined north to south along the east edge
-    nreach["hold"] = sreach["hold"] = hold_x + 0.3
-    clock_lines(d, NORTH_CLOCKS, nclock_y["p1"], CLOCK_PITCH, vss_x + 1.0, nreach)
-    clock_lines(d, SOUTH_PCLOCKS, pclock_y["p2d_n"], -CLOCK_PITCH, vss_x + 1.0, sreach)
-    clock_lines(d, SOUTH_NCLOCKS, sclock_y["p2d"], -CLOCK_PITCH, vss_x + 1.0, sreach)
-    d.box("met4", hold_x - 0.3, sclock_y["hold"] - 0.3, hold_x + 0.3, nclock_y["hold"] + 0.3)
-    for y in (sclock_y["hold"], nclock_y["hold"]):
-        stack_to_met4(d, hold_x, y, start="met2")
-
-    # substrate taps and vss along the west edge, through the dummy rows
-    tap_strip(d, vss_x + 1.0, east, ntap_y, "psdm", rail=True)
-    tap_strip(d, vss_x + 1.0, east, ptap_y, "psdm", rail=True)
-    for y in (ntap_y, ptap_y):
-        d.box("met1", vss_x - 0.3, y - 0.145, vss_x + 1.2, y + 0.145)
-        stack_to_met4(d, vss_x, y)
-    d.box("met4", vss_x - 0.3, ptap_y - 0.3, vss_x + 0.3, ntap_y + 0.3)
-    for sign in (1, -1):
-        for dy in (0.5, 10.0, 20.0, 30.0):
-            d.square("via3", vss_x, sign * (half + PLATE_GAP + dy), 0.2)
-    d.label("met4", "vss", vss_x, 0.0)
-    return d, arrays, centres
 
 
 def main():
     table = calc.read_table()
-    d, arrays, centres = layout_core(table)
+    d, arrays = layout_core(table)
     GDS.parent.mkdir(parents=True, exist_ok=True)
     d.layout.write(str(GDS))
     box = d.cell.dbbox()
     print(f"wrote {GDS}: {box.width():.2f} x {box.height():.2f} um, "
           f"{box.width() * box.height() / 1e6:.4f} mm2")
-    for name, columns in zip(("integrator 1", "integrator 2"), arrays):
-        points = centroids(columns)
+    for name, (cells, _) in zip(("integrator 1", "integrator 2"), arrays):
+        points = centroids(cells)
         for role in calc.ROLES:
             if (role, "p") in points:
-                (xp, yp), (xn, yn) = points[role, "p"], points[role, "n"]
-                print(f"{name} {role}: p - n centroid {xp - xn:+.4f}, {yp - yn:+.4f} um")
+                print(f"{name} {role}: p - n centroid {points[role, 'p'] - points[role, 'n']:+.4f} um")
 
 
 if __name__ == "__main__":
