@@ -164,11 +164,11 @@ def plan(table, roles):
         d, c = table["D", "p"], table["C", "p"]
         if d.pieces != 2:
             raise ValueError("the piece row expects two fractions of D a side")
-        # C's units at 0 to 4 and its piece at 6 pitches past the dummy: {0, 2, 6} and {1, 3, 4}
-        # have equal sums, so C's p and n centroids can meet.
+        # C at 0 to 4 and 8 pitches past the dummy, since {0, 1, 8} and {2, 3, 4} have equal
+        # sums. The leads of D's pieces then climb beside D's own plates, never beside C's.
         block = ([("piece", "G"), ("dummy", "")] + [("unit", "C")] * c.units
-                 + [("piece", "D")] + [("piece", "C")] * c.pieces + [("piece", "D")])
-        fill = ["D"] * d.units
+                 + [("piece", "D")] * d.pieces + [("unit", "D")] + [("piece", "C")] * c.pieces)
+        fill = ["D"] * (d.units - 1)
     else:
         b, i = table["B", "p"], table["I", "p"]
         block = [("piece", "A"), ("dummy", ""), ("piece", "E"), ("dummy", "")]
