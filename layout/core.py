@@ -422,105 +422,6 @@ def stack_to_met4(d, x, y, start="met1"):
     d.square("via3", x, y, 0.2)
 
 
-NORTH_CLOCKS = ["p1", "p2", "hold", "p1_n", "p2_n"]
-SOUTH_PCLOCKS = ["p2d_n", "p1d_n", "hold_n"]
-SOUTH_NCLOCKS = ["p2d", "p1d", "hold"]
-
-
-def layout_core(table):
-    d = Drawing("colnotch_core")
-    arrays = [place(table, plan(table, roles)) for roles in ("DCG", "BIAE")]
-    (cells1, ring1), (cells2, ring2) = arrays
-    edge = UNIT_W / 2 + ENCLOSURE + EDGE
-    # Summing-node trunks of both integrators rise in a corridor between the arrays, with the
-    # hold line in its middle; the driven side's trunks go down outside the arrays.
-    sums = [NETS["summing"][0], NETS["summing"][1]]
-    corridor = 2 * edge + (len(sums[0]) + len(sums[1]) + 1) * TRUNK_PITCH + 2 * EDGE
-    centres = [0.0, snap(ring1 + corridor + ring2)]
-
-    # rows and channels, bottom up, between a row of dummies at each end
-    channels, frames = [], []
-    y = UNIT_L
-    for j in range(ROWS + 1):
-        channels.append(Channel(d, channel_tracks(j), y))
-        y = channels[-1].y_hi
-        if j < ROWS:
-            frames.append(Frame(y + UNIT_L, 1) if j % 2 == 0 else Frame(y, -1))
-            y += UNIT_L
-    bottom, top = Frame(0.0, -1), Frame(y + UNIT_L, 1)
-
-    for x0, (cells, ring) in zip(centres, arrays):
-        for p in cells:
-            frame = frames[p.row]
-            up = frame.sense > 0
-            summing = channels[p.row + 1] if up else channels[p.row]
-            signal = channels[p.row] if up else channels[p.row + 1]
-            offset = 0.0 if p.row == PIECE_ROW else -frame.sense * STUB_OFFSET
-            draw_cell(d, x0 + p.x, frame, p.cell, summing, signal, offset)
-        for k in range(round(2 * ring / PITCH) + 1):
-            x = snap(x0 - ring + k * PITCH)
-            draw_cell(d, x, bottom, dummy_cell(), None, channels[0], STUB_OFFSET)
-            draw_cell(d, x, top, dummy_cell(), None, channels[-1], -STUB_OFFSET)
-
-    # trunks
-    west, east = -ring1 - edge, centres[1] + ring2 + edge
-    inner = [ring1 + edge, centres[1] - ring2 - edge]
-    trunks = {net: Trunk(snap(west - n * TRUNK_PITCH))
-              for n, net in enumerate(["vss"] + NETS["signal"][0])}
-    trunks.update({net: Trunk(snap(east + n * TRUNK_PITCH))
-                   for n, net in enumerate(NETS["signal"][1])})
-    trunks.update({net: Trunk(snap(inner[0] + n * TRUNK_PITCH)) for n, net in enumerate(sums[0])})
-    trunks.update({net: Trunk(snap(inner[1] - n * TRUNK_PITCH)) for n, net in enumerate(sums[1])})
-    for channel in channels:
-        channel.draw(trunks)
-    vss_x = trunks["vss"].x
-    hold_x = snap((inner[0] + inner[1]) / 2)
-
-    # switch bands
-    driven = NETS["signal"][0] + NETS["signal"][1]
-    node_side = sums[0] + sums[1]
-    south = Band([[net] for net in driven + ["vcm", "vdd"]], -(CLEAR + TRACK_W / 2), -TRACK_PITCH)
-    north = Band([[net] for net in node_side + ["vcmi"]], top.y + CLEAR + TRACK_W / 2,
-                 TRACK_PITCH)
-    for band, nets in ((south, driven), (north, node_side)):
-        for net in nets:
-            band.connect(net, trunks[net].x)
-            trunks[net].ys.append(band.y[net])
-    tgs = [south_switches(FIRST, "o1"), south_switches(SECOND, "o2")]
-    south_groups = [(-ring1 + 2.0 + 2 * CELL_PITCH, tgs[0]),
-                    (centres[1] + ring2 - 2.0 - 2 * CELL_PITCH, tgs[1])]
-    nmos = [north_switches(FIRST, "s1"), north_switches(SECOND, "s2")]
-    north_groups = [(inner[0] - 4.0 - 2.5 * CELL_PITCH, nmos[0]),
-                    (inner[1] + 4.0 + 2.5 * CELL_PITCH, nmos[1])]
-    nclock_y, nreach, ntap_y = draw_north(d, north_groups, north, north.y["vcmi"] + TRACK_W / 2)
-    pclock_y, sclock_y, sreach, ptap_y = draw_south(d, south_groups, south,
-                                                    south.y["vdd"] - TRACK_W / 2)
-    north.draw(d)
-    south.draw(d)
-
-    # clocks, hold joined north to south through the corridor
-    nreach["hold"] = max(nreach["hold"], hold_x + 0.3)
-    sreach["hold"] = max(sreach["hold"], hold_x + 0.3)
-    clock_lines(d, NORTH_CLOCKS, nclock_y["p1"], CLOCK_PITCH, north_groups[0][0] - 24.0, nreach)
-    clock_lines(d, SOUTH_PCLOCKS, pclock_y["p2d_n"], -CLOCK_PITCH, -ring1 - 4.0, sreach)
-    clock_lines(d, SOUTH_NCLOCKS, sclock_y["p2d"], -CLOCK_PITCH, -ring1 - 4.0, sreach)
-    d.box("met4", hold_x - 0.3, sclock_y["hold"] - 0.3, hold_x + 0.3, nclock_y["hold"] + 0.3)
-    for y in (sclock_y["hold"], nclock_y["hold"]):
-        stack_to_met4(d, hold_x, y, start="met2")
-
-    # substrate taps, tied to the vss trunk
-    tap_strip(d, vss_x + 1.0, east, ntap_y, "psdm", rail=True)
-    tap_strip(d, vss_x + 1.0, east, ptap_y, "psdm", rail=True)
-    for y in (ntap_y, ptap_y):
-        d.box("met1", vss_x - 0.3, y - 0.145, vss_x + 1.2, y + 0.145)
-        stack_to_met4(d, vss_x, y)
-        trunks["vss"].ys.append(y)
-    for trunk in trunks.values():
-        trunk.draw(d)
-    d.label("met4", "vss", vss_x, channels[0].tracks[0][2])
-    return d, arrays
-
-
 # Switches
 
 def contacts(d, x, y0, w):
@@ -615,41 +516,32 @@ def south_switches(roles, output):
 
 
 class Band:
-    """Horizontal met3 tracks of one band; each net is drawn over the span of its connections."""
+    """met3 tracks of a switch band, one a net, each over the span of its connections and
+    labelled with the net's name."""
 
-    def __init__(self, rows, first, step):
-        self.y = {net: first + step * n for n, row in enumerate(rows) for net in row}
-        self.rows = rows
+    def __init__(self, nets, first, step):
+        self.y = {net: first + step * n for n, net in enumerate(nets)}
         self.points = {}
 
     def connect(self, net, x):
         self.points.setdefault(net, []).append(x)
 
     def draw(self, d):
-        for row in self.rows:
-            spans = []
-            for net in row:
-                if net not in self.points:
-                    raise ValueError(f"track {net} has no connection")
-                x0, x1 = min(self.points[net]) - 0.5, max(self.points[net]) + 0.5
-                spans.append((x0, x1))
-                y = self.y[net]
-                d.box("met3", x0, y - TRACK_W / 2, x1, y + TRACK_W / 2)
-                d.label("met3", net, x0 + 0.3, y)
-            spans.sort()
-            for (_, end), (start, _) in zip(spans, spans[1:]):
-                if start - end < 1.0:
-                    raise ValueError(f"tracks of {row} overlap")
+        for net, y in self.y.items():
+            if net not in self.points:
+                raise ValueError(f"track {net} has no connection")
+            x0, x1 = min(self.points[net]) - 0.5, max(self.points[net]) + 0.5
+            d.box("met3", x0, y - TRACK_W / 2, x1, y + TRACK_W / 2)
+            d.label("met3", net, x0 + 0.3, y)
 
 
 def clock_lines(d, names, y0, step, west, reach):
-    """met2 clock lines from the west edge to the last gate on each; returns their heights."""
-    ys = {name: y0 + step * n for n, name in enumerate(names)}
-    for name, y in ys.items():
-        east = reach.get(name, west + 2.0)
-        d.box("met2", west, y - CLOCK_W / 2, east, y + CLOCK_W / 2)
+    """Labelled met2 clock lines from west to the last gate on each; a port that no gate uses
+    (p1_n, p2_n) keeps a short stub for its label."""
+    for n, name in enumerate(names):
+        y = y0 + step * n
+        d.box("met2", west, y - CLOCK_W / 2, reach.get(name, west + 2.0), y + CLOCK_W / 2)
         d.label("met2", name, west + 0.3, y)
-    return ys
 
 
 def stub(d, x, pad_y, line_y):
@@ -716,6 +608,104 @@ def draw_south(d, groups, band, base):
         d.landing(riser, band.y["vdd"], "met3")
         band.connect("vdd", riser)
     return pclocks, nclocks, reach, nclocks[SOUTH_NCLOCKS[-1]] - 1.0
+
+
+NORTH_CLOCKS = ["p1", "p2", "hold", "p1_n", "p2_n"]
+SOUTH_PCLOCKS = ["p2d_n", "p1d_n", "hold_n"]
+SOUTH_NCLOCKS = ["p2d", "p1d", "hold"]
+
+
+def layout_core(table):
+    d = Drawing("colnotch_core")
+    arrays = [place(table, plan(table, roles)) for roles in ("DCG", "BIAE")]
+    (cells1, ring1), (cells2, ring2) = arrays
+    edge = UNIT_W / 2 + ENCLOSURE + EDGE
+    # Summing-node trunks of both integrators rise in a corridor between the arrays, with the
+    # hold line in its middle; the driven side's trunks go down outside the arrays.
+    sums = [NETS["summing"][0], NETS["summing"][1]]
+    corridor = 2 * edge + (len(sums[0]) + len(sums[1]) + 1) * TRUNK_PITCH + 2 * EDGE
+    centres = [0.0, snap(ring1 + corridor + ring2)]
+
+    # rows and channels, bottom up, between a row of dummies at each end
+    channels, frames = [], []
+    y = UNIT_L
+    for j in range(ROWS + 1):
+        channels.append(Channel(d, channel_tracks(j), y))
+        y = channels[-1].y_hi
+        if j < ROWS:
+            frames.append(Frame(y + UNIT_L, 1) if j % 2 == 0 else Frame(y, -1))
+            y += UNIT_L
+    bottom, top = Frame(0.0, -1), Frame(y + UNIT_L, 1)
+
+    for x0, (cells, ring) in zip(centres, arrays):
+        for p in cells:
+            frame = frames[p.row]
+            up = frame.sense > 0
+            summing = channels[p.row + 1] if up else channels[p.row]
+            signal = channels[p.row] if up else channels[p.row + 1]
+            offset = 0.0 if p.row == PIECE_ROW else -frame.sense * STUB_OFFSET
+            draw_cell(d, x0 + p.x, frame, p.cell, summing, signal, offset)
+        for k in range(round(2 * ring / PITCH) + 1):
+            x = snap(x0 - ring + k * PITCH)
+            draw_cell(d, x, bottom, dummy_cell(), None, channels[0], STUB_OFFSET)
+            draw_cell(d, x, top, dummy_cell(), None, channels[-1], -STUB_OFFSET)
+
+    # trunks
+    west, east = -ring1 - edge, centres[1] + ring2 + edge
+    inner = [ring1 + edge, centres[1] - ring2 - edge]
+    trunks = {net: Trunk(snap(west - n * TRUNK_PITCH))
+              for n, net in enumerate(["vss"] + NETS["signal"][0])}
+    trunks.update({net: Trunk(snap(east + n * TRUNK_PITCH))
+                   for n, net in enumerate(NETS["signal"][1])})
+    trunks.update({net: Trunk(snap(inner[0] + n * TRUNK_PITCH)) for n, net in enumerate(sums[0])})
+    trunks.update({net: Trunk(snap(inner[1] - n * TRUNK_PITCH)) for n, net in enumerate(sums[1])})
+    for channel in channels:
+        channel.draw(trunks)
+    vss_x = trunks["vss"].x
+    hold_x = snap((inner[0] + inner[1]) / 2)
+
+    # switch bands
+    driven = NETS["signal"][0] + NETS["signal"][1]
+    node_side = sums[0] + sums[1]
+    south = Band(driven + ["vcm", "vdd"], -(CLEAR + TRACK_W / 2), -TRACK_PITCH)
+    north = Band(node_side + ["vcmi"], top.y + CLEAR + TRACK_W / 2, TRACK_PITCH)
+    for band, nets in ((south, driven), (north, node_side)):
+        for net in nets:
+            band.connect(net, trunks[net].x)
+            trunks[net].ys.append(band.y[net])
+    tgs = [south_switches(FIRST, "o1"), south_switches(SECOND, "o2")]
+    south_groups = [(-ring1 + 2.0 + 2 * CELL_PITCH, tgs[0]),
+                    (centres[1] + ring2 - 2.0 - 2 * CELL_PITCH, tgs[1])]
+    nmos = [north_switches(FIRST, "s1"), north_switches(SECOND, "s2")]
+    north_groups = [(inner[0] - 4.0 - 2.5 * CELL_PITCH, nmos[0]),
+                    (inner[1] + 4.0 + 2.5 * CELL_PITCH, nmos[1])]
+    nclock_y, nreach, ntap_y = draw_north(d, north_groups, north, north.y["vcmi"] + TRACK_W / 2)
+    pclock_y, sclock_y, sreach, ptap_y = draw_south(d, south_groups, south,
+                                                    south.y["vdd"] - TRACK_W / 2)
+    north.draw(d)
+    south.draw(d)
+
+    # clocks, hold joined north to south through the corridor
+    nreach["hold"] = max(nreach["hold"], hold_x + 0.3)
+    sreach["hold"] = max(sreach["hold"], hold_x + 0.3)
+    clock_lines(d, NORTH_CLOCKS, nclock_y["p1"], CLOCK_PITCH, north_groups[0][0] - 24.0, nreach)
+    clock_lines(d, SOUTH_PCLOCKS, pclock_y["p2d_n"], -CLOCK_PITCH, -ring1 - 4.0, sreach)
+    clock_lines(d, SOUTH_NCLOCKS, sclock_y["p2d"], -CLOCK_PITCH, -ring1 - 4.0, sreach)
+    d.box("met4", hold_x - 0.3, sclock_y["hold"] - 0.3, hold_x + 0.3, nclock_y["hold"] + 0.3)
+    for y in (sclock_y["hold"], nclock_y["hold"]):
+        stack_to_met4(d, hold_x, y, start="met2")
+
+    # substrate taps, tied to the vss trunk
+    tap_strip(d, vss_x + 1.0, east, ntap_y, "psdm", rail=True)
+    tap_strip(d, vss_x + 1.0, east, ptap_y, "psdm", rail=True)
+    for y in (ntap_y, ptap_y):
+        d.box("met1", vss_x - 0.3, y - 0.145, vss_x + 1.2, y + 0.145)
+        stack_to_met4(d, vss_x, y)
+        trunks["vss"].ys.append(y)
+    for trunk in trunks.values():
+        trunk.draw(d)
+    d.label("met4", "vss", vss_x, channels[0].tracks[0][2])
+    return d, arrays
 
 
 
