@@ -376,8 +376,7 @@ def draw_cell(d, x, frame, cell, summing, signal, offset):
           frame.at(UNIT_L + LANDING))
     stub = snap(x + offset)
 
-    # top plate: contacts at the summing-node end, a bar past the plate, on to the channel; a
-    # short piece's lead climbs the gap beside its filler
+    # top plate, from the summing-node end; a short piece's lead climbs beside its filler
     if strip.top:
         count = strip.contacts()
         xs = [snap(x + (n - (count - 1) / 2) * CONTACT_PITCH) for n in range(count)]
@@ -395,7 +394,7 @@ def draw_cell(d, x, frame, cell, summing, signal, offset):
     else:
         spine(d, x, frame, 0.0, l)
 
-    # bottom plate: via row on the landing at the driven end
+    # bottom plate, from the driven end
     plate_contact(d, x, frame, UNIT_L, stub)
     signal.connect(strip.bottom or "vss", stub, frame.at(UNIT_L + 0.3))
 
