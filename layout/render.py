@@ -22,7 +22,7 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     # The picture is generated: make render writes it from the GDS that make layout builds.
-    view.save_image(str(PNG), 1000, 680)
+    view.save_image(str(PNG), 1400, 1100)
     print(f"wrote {PNG} ({PNG.stat().st_size // 1024} KB)")
 
 
