@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation, and again later
-for two cases found by a second reading of the plan. Each row keeps the failing case, how much it
+The plan was reviewed before any circuit was drawn, by reading and hand calculation, again for two
+cases found by a second reading of the plan (S1, S2), and once more after the first whole circuit
+had run, from its netlists, benches and runs (F1 to F6). Each row keeps the failing case, how much it
 matters, what was changed, and the run or test that covers it. Severity is *blocks* where a row of the
 specification would fail, and *margin* where only margin is lost.
 
@@ -33,9 +34,12 @@ specification would fail, and *margin* where only margin is lost.
      - The netlist holds only w and l, so a model or reference computed from it misses the corner's
        dw and every mismatch draw.
      - blocks
-     - The step bench takes every capacitor from ngspice in the same run (``show c``), and the
-       reference is computed from those values.
-     - Step bench post script; its test with a capacitor table of unequal sides.
+     - The step bench finds every MIM device of the core in the netlist it simulates, schematic or
+       extracted, by the nets on its plates, and prints each one's capacitance from ngspice in the
+       same run. The reference is computed from those values. The capacitance bench measures each
+       branch's transferred charge in its own run at the same corner and sample.
+     - Step bench and its tests (devices found by their nets, swapped plates refused); the
+       capacitance bench's samples, which differ from each other as signoff requires.
    * - R4
      - Junction balance cannot cancel the integrators' leak, which lowers Q by about 1.35/A.
      - margin
@@ -52,7 +56,8 @@ specification would fail, and *margin* where only margin is lost.
      - Standard-threshold transmission gates are off near mid-rail at ss, -40 C and 1.62 V.
      - margin
      - Every switch that meets a signal or vcm is an lvt transmission gate.
-     - Step bench at ss_cold. The switch-resistance sweep is a crossing run that has not been made yet.
+     - Step bench at ss_cold; the switch-resistance sweep at ss, -40 C, 1.62 V among the crossing
+       runs (Crossings, "Switch resistance").
    * - R7
      - Hold cleared only D and B, so the CMFB sense capacitors start empty and the output common mode
        is still 80 mV off at cycle 20.
@@ -64,7 +69,8 @@ specification would fail, and *margin* where only margin is lost.
        integrators start with arbitrary charge.
      - margin
      - en must be low while vdd ramps (port table and datasheet).
-     - The supply ramp with en high is a crossing run that has not been made yet.
+     - The supply ramp with en high among the crossing runs (Crossings, "Supply ramp with en
+       high"), with what the circuit does recorded.
    * - R9
      - The long transients can push the whole sign-off run past 30 minutes.
      - margin
@@ -76,9 +82,11 @@ specification would fail, and *margin* where only margin is lost.
      - Extracted coupling across G's plates would count as node load in a capacitance deck, although
        it adds to G, so a bad notch could pass the model.
      - margin
-     - The step reference sums only the drawn MIM devices of the core. The model's branch charges
-       are to be measured on the extracted netlist when the model is built.
-     - Step bench post script (drawn devices by name). The model is not built yet.
+     - The step reference sums only the drawn MIM devices of the core. The capacitance bench measures
+       each branch's transferred charge on the extracted core, so coupling across a branch's plates
+       lands in that branch and coupling from a signal into a summing node is a cross term.
+     - Capacitance bench and its tests (a coupling capacitor across G shows up in G, one from the
+       input into s1 as a cross term); its kz row in the core's configuration.
    * - S2
      - An enable bench that compares the common mode with its own value at cycle 40 passes a level
        that stays 200 mV off, and misses slow drift.
@@ -86,3 +94,45 @@ specification would fail, and *margin* where only margin is lost.
      - Settling is measured against the final level of a 250-cycle run, and a final level more than
        25 mV from vcm counts as never settled, for both enables.
      - Enable bench post script and its tests.
+   * - F1
+     - The kit's extraction and LVS take the first terminal of ``cap_mim_m3_1`` as the top plate and do
+       not permute it, but the core listed the signal side first on every MIM. Drawn as intended
+       it fails LVS, and drawn to match it puts every met3 plate's substrate capacitance and noise
+       on the summing nodes.
+     - blocks
+     - The core generator writes the top plate first on the summing-node side (D, B, I and the
+       node side of C, G, A, E). The CMFB's sense and refresh capacitors have their top plates on
+       the control side, so that the bottom plates' strays load the driven outputs.
+     - Test of the core generator that every MIM's first terminal is a summing-node-side net; LVS
+       of the drawn core.
+   * - F2
+     - No row used the clock generator's bench, so CI never checked the non-overlap and delay that
+       every switch relies on.
+     - margin
+     - The project's own rows ``clock_nonoverlap`` (at least 10 ns) and ``clock_delay`` (at least
+       5 ns) at every corner.
+     - The clkgen bench in every sign-off run; the crossings give 16.6 ns and 9.5 ns at ff, -40 C,
+       1.98 V, the fastest case.
+   * - F3
+     - One more switch on s1 moves Q by 8e-9 at a gain of 1000, and Q moves by -1.24/A, the
+       integrators' leak, so the balanced node loads (1.03 D and 1.54 B) buy almost nothing against
+       the OTA gain.
+     - report
+     - Q is held by the OTA's 72 dB. The datasheet is to state dQ/Q per 1/A and that nulling the
+       leak would take about 2.5 B of unswitched load on node 2, which is not spent.
+     - The calculator's tests of the leak and the sensitivity; the capacitance bench prints the
+       node loads of the extracted core (1.037 D and 1.542 B at tt). The datasheet comes with the
+       model.
+   * - F4
+     - With finite gain the zeros leave the unit circle, and the notch depth is about the OTA gain
+       plus 3 dB (74.6 dB at 72 dB). Mismatch of G and A is the next limit.
+     - report
+     - None needed at 72 dB. The kz row holds the capacitor ratios, and the model's attenuation row
+       over 8 samples holds the depth.
+     - The kz row at three corners and 8 samples each. The model is not built yet.
+   * - F5
+     - On the step's 20 ns input edge the unswitched I pushes node 2 about 0.45 V off vcmi and OTA2
+       slews for part of the first cycle, where the step error is largest.
+     - report
+     - None needed (0.016 to 0.023 %FS). The model's agreement is to be read at that sample first.
+     - Step bench at every corner and crossing, which prints the cycle of the worst error.
