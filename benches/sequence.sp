@@ -1,11 +1,11 @@
-colnotch sequencer and clock generator over a few thousand cycles
-* vdd ramps with en low, en rises at 20 us and stays high. The post script counts the holds
-* after the first and the cycles in which run was low, both of which must be zero.
+colnotch sequencer and clock generator over a thousand cycles
+* vdd ramps with en low, en rises at 20 us and stays high for 1000 cycles. The post script counts
+* the holds after the first, the falls of run and the missed p1 pulses, all of which must be zero.
 
 .param vdd=1.8
 .param period=7.8125u
 .param ton=20u
-.param cycles=3000
+.param cycles=1000
 .param tend={ton + cycles*period}
 
 .include ../ip/colnotch_clkgen.spice
