@@ -58,56 +58,80 @@ are generated files and say so. The
 sequencer is synthesised by Yosys to sky130_fd_sc_hd cells in the build (`make seq`), and
 `colnotch.seqnet` writes its SPICE from the kit cells' transistor netlists.
 
+## Layout of the core
+
+`layout/core.py` draws colnotch_core with klayout.db from the capacitor table (`make layout`). Each
+integrator's array is six rows of 2.5 um by 37.585 um strips, with the p and n units of every
+capacitor mirrored about the array's centre so that their centroids meet, and a ring of dummy
+units, both plates on vss, around it. The fractional pieces of G, C, A and E are drawn at the
+table's sizes, which keep the unit's ratio of edge to area. Bottom plates (met3) face the driven
+side and top plates (capm, met4) the summing nodes. Top plates are contacted only at the strip ends,
+with contacts in proportion to each capacitor's value, so that the extracted lead coupling is the
+same share of every capacitor and the ratios hold. Summing-node nets leave through a corridor
+between the two arrays to the NMOS switch band, and driven-side nets leave on the outer sides to
+the transmission-gate band, so no summing-node track runs past its own branch's signal-side
+wiring.
+
+![colnotch_core](doc/core_layout.png)
+
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, simulated by ngspice through
-`signoff`. None is from the model or an extracted layout yet, because neither exists. The runs are
-named by their command and start time (UTC), made on this commit's circuits.
+Every filter figure below is from ngspice through `signoff`, with the core drawn and extracted
+(capacitance only) and the other blocks as schematics with estimated wire loads for the runs
+between them. The runs are named by their command and start time (UTC). No figure comes from the
+real-number model yet.
 
-| Figure | Limit of the specification | tt | ss_cold | ss_hot | ff_hot | Run |
-|---|---|---|---|---|---|---|
-| step error (% of 1.2 V) | 0.3 at tt, 0.5 at every corner | 0.016 | 0.017 | 0.019 | 0.020 | A |
-| power (mW) | 0.6 at tt | 0.187 | 0.162 | 0.166 | 0.213 | A |
-| out1 peak on the step (V differential) | | 0.579 | 0.585 | 0.591 | 0.577 | A |
-| out2 peak on the step (V differential) | | 0.650 | 0.688 | 0.686 | 0.609 | A |
-| output CM settling after enable (cycles) | 20 | 1.43 | 2.43 | 2.43 | 0.43 | B |
-| output CM offset from vcm at the end (mV) | | 0.77 | 0.15 | 0.83 | 1.86 | B |
-| phase margin OTA1 / OTA2 (deg) | 60 | 88.9 / 91.1 | 105.4 / 92.8 | 95.1 / 91.5 | 85.6 / 90.5 | C |
-| phase margin CMFB1 / CMFB2 (deg) | 60 | 88.1 / 90.2 | 108.5 / 91.1 | 95.2 / 90.8 | 84.8 / 89.5 | C |
-| OTA DC gain at the output CM (dB) | | 72.7 / 72.7 | 73.2 / 73.2 | 73.0 / 73.0 | 71.7 / 71.7 | C |
-| dynamic range, 20 Hz to 10 kHz (dB), estimate | 60 | 71.9 | 72.7 | 71.5 | 71.4 | D |
+| Figure | Limit of the specification | tt | ss_cold | ss_hot | ff_hot | Core | Run |
+|---|---|---|---|---|---|---|---|
+| step error (% of 1.2 V) | 0.3 at tt, 0.5 at every corner | 0.016 | 0.015 | 0.019 | 0.023 | extracted | A |
+| power (mW) | 0.6 at tt | 0.186 | 0.162 | 0.166 | 0.213 | extracted | A |
+| out1 peak on the step (V differential) | | 0.556 | 0.558 | 0.560 | 0.557 | extracted | A |
+| out2 peak on the step (V differential) | | 0.600 | 0.600 | 0.600 | 0.601 | extracted | A |
+| phase margin OTA1 / OTA2 (deg) | 60 | 88.5 / 90.7 | 92.0 / 92.2 | 89.7 / 91.1 | 87.9 / 90.2 | extracted | A |
+| phase margin CMFB1 / CMFB2 (deg) | 60 | 87.0 / 90.2 | 96.5 / 91.1 | 90.6 / 90.8 | 85.4 / 89.5 | extracted | A |
+| OTA DC gain at the output CM (dB) | | 72.7 / 72.7 | 73.2 / 73.2 | 73.0 / 73.0 | 71.7 / 71.7 | extracted | A |
+| output CM settling after enable (cycles) | 20 | 1.43 | 2.43 | 2.43 | 0.43 | extracted | B |
+| output CM offset from vcm at the end (mV) | | 0.27 | 0.16 | 0.94 | 1.51 | extracted | B |
+| dynamic range, 20 Hz to 10 kHz (dB), estimate | 60 | 71.9 | 72.7 | 71.5 | 71.4 | not used | B |
+| clock non-overlap (ns), the project's row | 10 | 31.4 | 62.7 | 58.8 | 19.8 | not used | B |
+| delay of p1d/p2d (ns), the project's row | 5 | 18.2 | 35.6 | 33.6 | 11.3 | not used | B |
 
-- A: `signoff sim signoff/colnotch.toml step`, started 2026-12-24 01:03, all four corners side by side.
-- B: `signoff sim signoff/colnotch.toml enable`, started 2026-12-24 01:03. Settling is counted from
-  each rising en to the last cycle outside 5 mV of the final level, the worse of power-up and a
-  second enable after 10 cycles low.
-- C: `signoff sim signoff/colnotch.toml loop`, started 2026-12-24 00:51.
-- D: `signoff sim signoff/colnotch.toml noise`, started 2026-12-24 00:51. The dynamic range is an
-  estimate from .noise of each OTA in its phase networks plus kT/C of every switched capacitor,
-  because ngspice has no periodic noise analysis. Total noise at o2 is 54.0 uV rms at tt.
+- A: `signoff sim signoff/colnotch.toml step loop -j 3`, started 2026-12-24 06:52.
+- B: `signoff sim signoff/colnotch.toml enable noise clkgen -j 3`, started 2026-12-24 07:10.
+  Settling is counted from each rising en to the last cycle outside 5 mV of the final level, the
+  worse of power-up and a second enable after 10 cycles low. The dynamic range is an estimate from
+  .noise of each OTA in its phase networks plus kT/C of every switched capacitor, because ngspice
+  has no periodic noise analysis. Total noise at o2 is 54.0 uV rms at tt.
 
-The clock generator's own bench (`make clkgen`, which runs `signoff sim signoff/colnotch.toml
-clkgen`; run E, started 2026-12-24 01:03) gives the phase timing that the switches rely on. They
-need at least 10 ns of non-overlap and 5 ns of delay at the fastest corner.
+The drawn core has its own configuration, `signoff/core.toml`, with DRC, LVS and extraction and
+one row, kz within 1% of its target over 8 mismatch samples at tt, at ss, -40 C, 1.62 V with cap
+high, and at ff, 85 C, 1.98 V with cap low. The capacitance bench behind it measures every
+branch's transferred charge per volt on the extracted core (`signoff run signoff/core.toml -j 3`,
+started 2026-12-24 06:50, SIGNOFF PASS):
 
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| non-overlap (ns) | 31.4 | 62.7 | 58.8 | 19.8 |
-| delay of p1d/p2d after p1/p2 (ns) | 18.2 | 35.6 | 33.6 | 11.3 |
-| slowest edge, 10 to 90% (ns) | 2.40 | 3.38 | 3.23 | 2.05 |
-| supply current (uA) | 2.49 | 2.18 | 2.24 | 4.37 |
+| Figure | tt | ss_cold, cap high | ff_hot, cap low |
+|---|---|---|---|
+| worst kz error over 8 samples, either side (%) | 0.359 | 0.277 | 0.262 |
+| G and A, side p of sample 1 (fF) | 50.18 / 51.31 | 58.10 / 59.40 | 43.00 / 43.96 |
+| load on s1 in units of D, on s2 in units of B | 1.037 / 1.542 | 1.036 / 1.539 | 1.039 / 1.546 |
+
+The switches take 0.01% to 0.03% off the charge that G and A pass, against the MIM values alone,
+and the drawn wiring adds about 0.33% to every capacitor, so the ratios hold. The core measures
+557 um by 439 um (0.244 mm2), over the plan's 0.15 mm2, because strips on separate plates must lie
+1.48 um apart and the ring of dummy units and the routing channels take the rest.
 
 The peaks are the largest differential value at any time point of the 200 held cycles, so they
 include the switching spikes. Sampled at the end of each p2, the step moves out1 by 0.550 V and out2
-by 0.592 V at all four corners of run A, within the 0.6 V differential of the swing budget and as
+by 0.591 V at all four corners of run A, within the 0.6 V differential of the swing budget and as
 the calculator gives.
 
 The step error is the worst deviation, over 200 cycles, of the output sampled at the end of p2
 (less its value before the step) from the difference equation of the core's MIM devices as ngspice
-evaluates them at that corner. Only the drawn capacitors enter that reference, never wire loads or
-coupling. The model rows (attenuation at 60 Hz, Q error, THD, agreement), the logic's bench, reset
-test and flow, the drawn core and the mismatch runs are not built yet and stand in
-`signoff/pending`.
+evaluates them at that corner. The step bench finds those devices in the netlist it simulates by
+the nets on their plates, because extraction renames them, and leaves out the dummy units. Only the
+drawn capacitors enter that reference, never wire loads or coupling. The model rows (attenuation at
+60 Hz, Q error, THD, agreement) and the logic's bench, reset test and flow are not built yet and
+stand in `signoff/pending`.
 
 Every simulation carries 20 fF from each node to ground (ngspice's cshunt) with chgtol 1e-16 and
 the KLU solver, set once in `signoff/colnotch.toml`. The floor stands for wiring that the schematics
@@ -126,12 +150,18 @@ pending list, with the same worst-corner figures as the table above.
 ## Set-up
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang built in),
-Python 3 with numpy and pytest, and `signoff`, the sign-off command installed on this machine. The
-project's sign-off is `signoff run` on each configuration in `signoff/`. Only a run whose last line
-is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the pending list.
+Magic, Netgen and KLayout, Python 3 with numpy, pytest and the klayout module, and `signoff`, the
+sign-off command installed on this machine. The project's sign-off is `signoff run` on each
+configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that every miss is on the pending list.
 
-    make          # builds the sequencer and runs the step bench at tt, printing its figures
-    make test     # what CI runs: build, pytest, the pending list, signoff run on every configuration
+    make            # builds the sequencer and the core's layout, and runs the step bench at tt
+    make test       # what CI runs: build, pytest, the pending list, signoff run on every configuration
+    make layout     # draws the core into build/layout/colnotch_core.gds
+    make render     # redraws doc/core_layout.png from the layout
+    make clkgen     # the clock generator's bench at every corner
+    make crossings  # every block's bench at the crossings of the ranges, once outside CI
+    make mismatch   # step, enable and loop at tt with 8 mismatch samples, once outside CI
 
 `.ci/run` installs what is missing and calls `make test`. What is not met or not built yet is listed
 in `signoff/pending`, which CI prints.

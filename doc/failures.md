@@ -65,3 +65,23 @@ it. reltol 1e-4 did, but took the tt step transient past signoff's 30-minute lim
 carries 20 fF to ground (ngspice's cshunt), a floor for the wiring that the schematics leave out,
 with chgtol 1e-16 and KLU. With that the sequencer raises run on the second falling edge after en
 and holds for exactly 8 cycles at the default reltol, at about a quarter of the time points.
+
+## Summing-node spine over the strips coupled 2% into G and A
+
+The first drawing of the core stacked six strips a column on one plate and ran a met4 spine over
+them to reach the top plates. The extraction (`signoff extract signoff/core.toml colnotch_core`)
+counts met4 over a MIM plate as coupling to the bottom plate through the capm, so every unit had
+2.5% of its value from its top-plate lead to its bottom plate, but G and A, with one short lead
+each, only about 2.1%. That left 1.06 fF across G, 1.11 fF across A, 9.2 fF from c_left_p to
+c_right_n, and kz 0.66% low on the extracted core. Fix: top plates are contacted only at the strip
+ends, with contacts in proportion to each capacitor's value, so that the lead coupling is the same
+share (0.33%) of every capacitor, and no summing-node track runs past another capacitor's plate.
+kz then moves by 0.003% between the drawn and the extracted core.
+
+## Sequence bench of 3000 cycles ran past signoff's 30 minutes
+
+The first sequence bench held en high for 3000 cycles and did not finish at ff_hot within the
+30-minute limit of a run (`signoff sim signoff/colnotch.toml sequence --corner ff_hot`, started
+2026-12-24 06:11). The sequencer and clock generator cost about 0.6 s of CPU a cycle, nearly as much
+as the whole filter, because the kit cells' edges set the time steps in both. Fix: 1000 cycles at
+every corner, which keeps each run near 10 minutes.
