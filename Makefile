@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_SPICE := build/seq/colnotch_seq.spice
 export TMPDIR := /tmp
 
-.PHONY: all build seq generated clkgen test pytest signoff pending clean
+.PHONY: all build seq generated clkgen crossings mismatch test pytest signoff pending clean
 
 # build, then the step bench at tt
 all: build
@@ -32,6 +32,15 @@ generated:
 # phase timing of the clock generator at every corner (non-overlap, delay, edges, run gating)
 clkgen:
 	signoff sim signoff/colnotch.toml clkgen
+
+# once outside CI: every bench at the crossings of the supply, temperature and process ranges,
+# the switch-resistance sweep at ss_cold and the supply ramp with en high (about 40 min on 3 cores)
+crossings: build
+	crossings/run.sh crossings
+
+# once outside CI: step, enable and loop at tt with 8 mismatch samples
+mismatch: build
+	crossings/run.sh mismatch
 
 pytest:
 	$(PYTHON) -m pytest -q tests
