@@ -130,3 +130,99 @@ final level from vcm.
 
 Both enables gave the same count at every crossing. The largest offset, 2.38 mV at
 ff_hot_low_supply, is 0.5 mV over ff_hot's.
+
+## Switch resistance at ss_cold
+
+At ss, -40 C and 1.62 V a standard-threshold transmission gate is off on both sides near
+mid-rail, and a switch that conducts poorly there leaves a signal-dependent settling error. The
+core therefore uses lvt gates on every signal-side switch. `benches/switch_resistance.sp` checks
+them. It holds one switch of each type with its gate fully on, passes 1 mV through it while both
+terminals sweep together from 0 V to vdd, and places colnotch_bias for the corner's vcmi and vbn
+and one MIM of each size for the corner's capacitance. The sizes are typed in from the core's
+netlist generator and the CMFB's netlist. All figures in this section are from `signoff sim
+crossings/colnotch.crossings.toml switch_resistance --corner ss_cold -j 1 --out
+build/signoff/crossings/switch_resistance-ss_cold`, started 07:11:02, where vcmi is 0.557 V, vbn
+0.704 V and vcm 0.81 V.
+
+| Switch | Devices (W/L in um) | Where it is used | Range | Worst (kOhm) | At the working level (kOhm) |
+|---|---|---|---|---|---|
+| core signal TG | nfet_01v8_lvt 2/0.15, pfet_01v8_lvt 4/0.35 | left plates of C, G, A, E to their signal and to vcm, hold across each OTA's outputs | 0.1 to 1.5 V | 7.70 at 0.84 V | 6.88 at vcm |
+| summing-node switch | nfet_01v8 1/0.15 | right plates to s1, s2 and vcmi, hold of each summing node | vcmi +-0.1 V | 11.6 at 0.655 V | 3.74 at vcmi |
+| CMFB TG | nfet_01v8_lvt 0.5/0.15, pfet_01v8_lvt 1/0.35 | refresh capacitors to vcm and vbn, then to the outputs and cmc | 0.1 to 1.5 V | 36.8 at 0.815 V | 36.6 at vcm, 14.2 at vbn |
+| CMFB hold TG | nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 2/0.35 | outputs to vcm and cmc to vbn during hold | 0.1 to 1.5 V | 16.8 at 0.83 V | |
+
+Every lvt gate has its peak just above vcm, where both devices are weakest, and the CMFB's small
+gates work right at that peak. The summing-node switch stays standard because it only meets vcmi,
+but its resistance triples within 0.1 V above it.
+
+For settling we take each branch's worst series resistance at once: the signal TG plus the
+summing-node switch for a core branch, two CMFB TGs for a refresh capacitor. The capacitance is
+the MIM at this corner (cap high), its met3 bottom plate with the area and perimeter capacitance
+of the kit's Magic extraction rules on a plate 0.14 um larger than the top plate, and 10 fF of
+junctions and wiring. The phase lasts half the 7.8125 us period less the 62.7 ns of non-overlap at
+ss_cold (README run E), 3844 ns. The signal-side switches close one delay (35.6 ns) later, which
+changes nothing below.
+
+| Branch | C with strays (fF) | Series R (kOhm) | Time constant (ns) | Time constants in a phase | Error left |
+|---|---|---|---|---|---|
+| C | 1426 | 19.3 | 27.6 | 139 | 1e-61 |
+| E | 210 | 19.3 | 4.06 | 948 | below 1e-300 |
+| G | 69.1 | 19.3 | 1.34 | 2878 | below 1e-300 |
+| A | 70.5 | 19.3 | 1.36 | 2819 | below 1e-300 |
+| CMFB refresh | 295 | 73.5 | 21.7 | 177 | 1e-77 |
+
+Hold lasts 8 cycles (62.5 us). D (57.0 pF at this corner) is cleared through half of the TG
+across the outputs and the summing-node hold switch in series, 882 ns or 71 time constants, and
+the CMFB's hold gate pulls each output, loaded by D, to vcm in 960 ns, 65 time constants.
+
+Every branch settles with more than a hundred time constants to spare, so the switches leave no
+settling error that the step bench could see, and none that depends on the signal. The worst
+signal-TG resistance is 7.70 kOhm, 20% over the 6.4 kOhm that the comment in the generated core
+netlist gives. The time constant of C is 27.6 ns against the 12 ns there, because that figure
+leaves out the cap-high corner, the strays and the summing-node switch. Neither changes the
+conclusion.
+
+## Supply ramp with en already high
+
+The sequencer's flip-flops are cleared only by en low, so en must be low while vdd ramps. Design
+review finding R8 asks what happens when it is not. `benches/ramp_en_high.sp` is the enable bench
+with en tied to vdd through the pad's 1 kOhm. vdd ramps to its level in 10 us, the clock runs from
+the start, the input sits at vcm, and the run lasts 500 cycles after the ramp. Its post script
+(`colnotch/ramp.py`) reports the sequencer's state at the end of the ramp, when run first rises,
+how many cycles hold is asserted while run is high, and for each output and summing node the
+cycles from the end of the ramp until it stays within 5 mV of its final level, sampled at the end
+of every p2.
+
+| Corner | Run started | run at ramp end | hold at ramp end | run rises (us) | Hold (cycles) | Output CM (cycles) | s1 CM (cycles) | s2 CM (cycles) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 06:55:43 | high | low | 5.04 | 0 | 3.7 | 175 (1.37 ms) | 301 (2.35 ms) |
+| ss_cold | 06:55:43 | high | low | 6.32 | 0 | 5.7 | 155 (1.21 ms) | 273 (2.13 ms) |
+| ff_hot | 06:55:43 | low | high | 11.72 | 8.0 | 0.7 | 0.7 | 0.7 |
+
+Each run is `signoff sim crossings/colnotch.crossings.toml ramp_en_high --corner CORNER -j 1 --out
+build/signoff/crossings/ramp_en_high-CORNER`.
+
+At tt and ss_cold the flip-flops woke in the running state with hold done. run followed the
+supply up during the ramp (at 0.91 V and 1.02 V of vdd), before any falling clock edge could have
+clocked it, so the clocks started at once and hold was never asserted. The CMFB brought the output
+common mode back within 6 cycles. The summing nodes had followed the outputs up during the ramp
+and sat 0.37 V (tt) and 0.24 to 0.28 V (ss_cold) above vcmi when it ended. Only the charge that
+the switched branches carry each cycle pulls them back, so s1 took 155 to 175 cycles and s2, whose
+switched capacitors are a smaller share of its load, 273 to 301 cycles (2.1 to 2.4 ms). The
+review's estimate was about 175 cycles for node 2. Over that time the OTA input pairs sit up to
+0.37 V above their design level, which at ss_cold leaves the tail current source little or no
+headroom. These runs have a quiet input, so they do not show how wrong the filter's response is
+meanwhile.
+
+At ff_hot the flip-flops happened to wake cleared. hold was asserted from early in the ramp, run
+rose on the second falling clock edge (11.72 us) and hold lasted 8 cycles, as after a normal
+enable, and every node was at its level on the first sample.
+
+Two limits of these runs should be kept in mind. The state that a flip-flop wakes in depends on
+device mismatch and noise, so on silicon any of the three outcomes can occur at any corner. The
+simulated circuit is also exactly symmetric, so no differential charge appears on D or B and
+every differential output stays at zero. A real die wakes with arbitrary differential charge on
+the integrators, which with no hold only the filter's own poles remove. From the poles alone (207
+Hz, Q 0.726, an envelope time constant of 2Q/w0 = 1.1 ms) a full-scale 0.6 V error takes about
+5 ms to fall under 5 mV. That is an estimate and was not simulated. The plan's answer stands: en
+must be low while vdd ramps.
