@@ -202,10 +202,14 @@ of every p2.
 Each run is `signoff sim crossings/colnotch.crossings.toml ramp_en_high --corner CORNER -j 1 --out
 build/signoff/crossings/ramp_en_high-CORNER`.
 
-At tt and ss_cold the flip-flops woke in the running state with hold done. run followed the
-supply up during the ramp (at 0.91 V and 1.02 V of vdd), before any falling clock edge could have
-clocked it, so the clocks started at once and hold was never asserted. The CMFB brought the output
-common mode back within 6 cycles. The summing nodes had followed the outputs up during the ramp
+At tt and ss_cold the flip-flops woke in the running state with hold done. They settled there
+while the supply came up, between the first falling clock edge (3.9 us) and the second (11.7 us),
+so no clock edge put them there. At tt hold rose with the supply from 4.2 us to 4.6 us (0.75 to
+0.83 V of vdd), while run was still low, and fell again as run came up at about 4.6 us. At ss_cold
+run came up at 6.3 us (1.02 V) and hold never passed 0.2 V. The post script reads logic levels
+only once vdd is over 0.9 V, so its rise time for run at tt is 5.04 us, when vdd passed 0.9 V.
+The clocks therefore started during the ramp with no hold. The CMFB brought the output common
+mode back within 6 cycles. The summing nodes had followed the outputs up during the ramp
 and sat 0.37 V (tt) and 0.24 to 0.28 V (ss_cold) above vcmi when it ended. Only the charge that
 the switched branches carry each cycle pulls them back, so s1 took 155 to 175 cycles and s2, whose
 switched capacitors are a smaller share of its load, 273 to 301 cycles (2.1 to 2.4 ms). The
