@@ -34,11 +34,11 @@ clkgen:
 	signoff sim signoff/colnotch.toml clkgen
 
 # once outside CI: every bench at the crossings of the supply, temperature and process ranges,
-# the switch-resistance sweep at ss_cold and the supply ramp with en high (about 40 min on 3 cores)
+# the switch-resistance sweep at ss_cold and the supply ramp with en high (about 55 min on 3 cores)
 crossings: build
 	crossings/run.sh crossings
 
-# once outside CI: step, enable and loop at tt with 8 mismatch samples
+# once outside CI: step, enable and loop at tt with 8 mismatch samples (about an hour on 3 cores)
 mismatch: build
 	crossings/run.sh mismatch
 

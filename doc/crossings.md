@@ -246,7 +246,7 @@ nominal run, and nothing here is seen by CI.
 
 Run: `signoff sim signoff/colnotch.toml step --corner tt --samples 8 -j 3 --out
 build/signoff/mismatch/step`, started 07:11:16, 21 min. The last three columns are read from the
-run's step.dat at the last sample before the step (cycle 29, 20 cycles after hold is released).
+run's step.dat at the last sample before the step (cycle 29, about 20 cycles after hold is released).
 
 | Sample (seed) | Error (%FS) | At cycle | Power (mW) | out1 peak (V) | out2 peak (V) | kz | out before the step (mV) | o1 before the step (mV) | o1 drift over the 15 cycles before the step (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -262,12 +262,13 @@ run's step.dat at the last sample before the step (cycle 29, 20 cycles after hol
 
 Sample 8 misses the specification's 0.3% at tt (step_tracking_typ) with 0.388%, and sample 4
 comes close with 0.256%. The error of six samples is largest at the last cycle, where the nominal
-run's is largest at the step. It ranks exactly as the drift of o1 in the 15 cycles before the step
-(2.06 mV for sample 8, 0.06 mV for sample 7), so it is the filter's offset still settling, not its
-step response. Mismatch leaves each OTA with an input offset and each switch pair with unequal
+run's is largest at the step. It follows the drift of o1 in the 15 cycles before the step (2.06 mV
+for sample 8, 0.06 mV for sample 7) in the same order, except among samples 1, 2 and 6, whose
+errors lie within 0.015% of each other. So it is the filter's offset still settling, not its step
+response. Mismatch leaves each OTA with an input offset and each switch pair with unequal
 injected charge. Both act as a constant charge on each summing node every cycle, and the filter
 answers that with its own poles (an envelope time constant of about 143 cycles). Hold is released
-at cycle 9 and the step comes at cycle 30, so the offset response is still moving through the 200
+at about cycle 10 and the step comes at cycle 30, so the offset response is still moving through the 200
 held cycles. The step post subtracts only the output's value before the step and compares the rest
 with the difference equation of the sample's capacitors, which has no offset term, so the offset's
 drift counts as tracking error.
