@@ -38,7 +38,7 @@ clkgen:
 crossings: build
 	crossings/run.sh crossings
 
-# once outside CI: step, enable and loop at tt with 8 mismatch samples (about an hour on 3 cores)
+# once outside CI: step, enable and loop at tt with 8 mismatch samples (about 55 min on 3 cores)
 mismatch: build
 	crossings/run.sh mismatch
 

@@ -278,3 +278,86 @@ We did not confirm this by subtraction. A scratch rerun of sample 4's deck with 
 (its MIM values differ), so it cannot be subtracted from the sample. As one more draw with a
 quiet input it shows the same kind of drift: the output moves by 8.1 mV and o1 by 25 mV between
 cycle 30 and cycle 200.
+
+### Enable
+
+Run: `signoff sim signoff/colnotch.toml enable --corner tt --samples 8 -j 3 --out
+build/signoff/mismatch/enable`, started 07:32:18, 32 min.
+
+| Sample (seed) | CM settling, first / second enable (cycles) | CM offset from vcm (mV) |
+|---|---|---|
+| nominal | 1.43 / 1.43 | 1.29 |
+| 1 | 1.43 / 1.43 | 0.79 |
+| 2 | 1.43 / 1.43 | 2.44 |
+| 3 | 0.43 / 0.43 | 5.39 |
+| 4 | 1.43 / 1.43 | 2.25 |
+| 5 | 1.43 / 1.43 | 2.53 |
+| 6 | 1.43 / 1.43 | 0.48 |
+| 7 | 1.43 / 1.43 | 3.03 |
+| 8 | 1.43 / 1.43 | 4.07 |
+
+Every sample settles within 1.43 cycles, far inside the specification's 20. Mismatch moves the
+final output common mode by up to 5.4 mV from vcm. Note that the nominal run gives 1.29 mV where
+run B of the README gave 0.77 mV at tt. The circuits differ between the two only by the MIM
+terminal order of commit 2c134d6, which ngspice's bare capacitor cannot see, so we take the
+difference to be numerical. It was not looked into further.
+
+### Loop
+
+Run: `signoff sim signoff/colnotch.toml loop --corner tt --samples 8 -j 3 --out
+build/signoff/mismatch/loop`, started 08:04:30, 11 s.
+
+| Sample (seed) | PM OTA1 / OTA2 (deg) | PM CMFB1 / CMFB2 (deg) | OTA gain (dB) | Power (mW) |
+|---|---|---|---|---|
+| nominal | 88.90 / 91.08 | 88.08 / 90.23 | 72.72 / 72.71 | 0.1851 |
+| 1 | 89.04 / 91.07 | 88.25 / 90.26 | 72.64 / 72.90 | 0.1866 |
+| 2 | 89.02 / 91.07 | 88.25 / 90.20 | 72.83 / 72.64 | 0.1864 |
+| 3 | 88.86 / 91.09 | 88.01 / 90.22 | 72.53 / 72.67 | 0.1832 |
+| 4 | 88.86 / 91.06 | 88.02 / 90.23 | 72.77 / 72.86 | 0.1841 |
+| 5 | 88.76 / 91.07 | 87.99 / 90.18 | 72.92 / 72.65 | 0.1839 |
+| 6 | 88.85 / 91.12 | 87.95 / 90.29 | 72.55 / 72.50 | 0.1865 |
+| 7 | 89.16 / 91.09 | 88.33 / 90.28 | 72.73 / 72.89 | 0.1876 |
+| 8 | 88.90 / 91.07 | 88.12 / 90.29 | 72.60 / 72.76 | 0.1845 |
+
+Mismatch moves the phase margins by less than 0.4 degrees and the OTA gain by less than 0.25 dB.
+The power here is that of one filter copy of the loop bench's two.
+
+## Run times
+
+Every run is one ngspice process on one core, so its CPU time equals its wall time within a few
+seconds. The crossing runs took, per run:
+
+| Bench | Wall time per run | Longest |
+|---|---|---|
+| clkgen | 2.1 to 2.5 min | ss_cold_high_supply |
+| loop | 4 to 5 s | |
+| step | 5.9 to 7.1 min | ff_cold, 14.5 min |
+| enable | 9.2 to 13.6 min | ff_cold, 20.3 min |
+| ramp_en_high | 15.3 to 15.4 min | |
+| switch_resistance | 14 s | |
+
+ff at -40 C takes about twice as long as any other corner because its edges are the fastest. The
+first batch (the 20 block runs) took 39.5 min of wall time on 3 cores and 117 min of CPU, and the
+second (three ramps and the switch sweep) 15.5 min and 46 min. The enable run at
+ss_cold_high_supply was stopped for about 80 s while two decks were tried, which adds to its wall
+time only. The step mismatch run took 21 min on 3 cores for its nine simulations, one of which was
+stopped for 3.5 min while the scratch rerun used its core.
+
+## Open points
+
+- Step error under mismatch. As measured today one sample in eight misses the specification's
+  0.3% at tt (sample 8, 0.388%), because the offset's settling after hold counts as tracking
+  error. The step rows carry no samples, so CI does not see it. The fix we would make is in the
+  step bench's post script, not the circuit: estimate each summing node's constant offset charge
+  from the 20 cycles between hold release and the step, and put it into the difference equation
+  of the reference. Moving the step until the offset has settled would take about 700 more
+  cycles, which CI cannot afford. Whether the offset's settling should count against the step
+  rows at all is for the specification to say.
+- Supply ramp with en high. At tt and ss_cold the sequencer wakes past hold and the summing nodes
+  need 2.1 to 2.4 ms to return. A power-on clear of the sequencer's flip-flops would make this
+  case safe, at the cost of a supply detector. The plan keeps the rule that en must be low while
+  vdd ramps instead.
+- The comment in the generated core netlist gives under 6.4 kOhm for the signal TG and about 12 ns
+  for C at ss_cold. The sweep gives 7.70 kOhm and, with cap high, strays and the summing-node
+  switch in series, 27.6 ns. The comment comes from the netlist generator and should carry the
+  measured figures.
