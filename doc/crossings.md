@@ -37,8 +37,9 @@ the switch sweep from 06:55 UTC). A run is named below by its bench, its corner 
 in UTC. The four corners' figures are copied from the Results section of the colnotch README,
 runs A to E there.
 
-Every block works at every crossing, and no row of the specification is missed. The sections
-below give the figures.
+Every block works at every crossing, and no row of the specification is missed there. One
+mismatch sample of the step bench at tt misses the 0.3% row (see Mismatch). The sections below
+give the figures.
 
 ## Clock generator
 
