@@ -36,7 +36,10 @@ cadcn outn 0 2p
 
 .save v(vdd) v(vcm) v(outp) v(outn) v(xdut.run) v(xdut.hold) v(xdut.vcmi)
 + v(xdut.o1p) v(xdut.o1n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
-.tran 20n {tend} 0 50n
+* ngspice's first step after each clock breakpoint is an eighth of this print step. At 20 ns it
+* crossed the 5 ns clock edge in two 2.5 ns steps and could solve every kit flip-flop into its
+* reset state at once, so the step is 2 ns.
+.tran 2n {tend} 0 50n
 
 .meas tran period_s param='period'
 .meas tran ramp_end_s param='tramp'

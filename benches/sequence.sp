@@ -37,7 +37,10 @@ choldn hold_n vss 150f
 
 * The filter benches run with this step limit, so the flip-flops see the same time steps.
 .save v(hold) v(run) v(p1)
-.tran 20n {tend} 0 200n
+* ngspice's first step after each clock breakpoint is an eighth of this print step. At 20 ns it
+* crossed the 5 ns clock edge in two 2.5 ns steps and could solve every kit flip-flop into its
+* reset state at once, so the step is 2 ns.
+.tran 2n {tend} 0 200n
 
 .meas tran period_s param='period'
 .meas tran enable_s param='ton'

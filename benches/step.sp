@@ -37,7 +37,10 @@ cadcp outp 0 2p
 cadcn outn 0 2p
 
 .save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(inp) v(inn) i(vsup)
-.tran 20n {tend} 0 200n
+* ngspice's first step after each clock breakpoint is an eighth of this print step. At 20 ns it
+* crossed the 5 ns clock edge in two 2.5 ns steps and could solve every kit flip-flop into its
+* reset state at once, so the step is 2 ns.
+.tran 2n {tend} 0 200n
 
 .meas tran isupply avg i(vsup) from={tstep} to={tend}
 .meas tran power_mw param='-isupply*vdd*1000'
