@@ -136,3 +136,23 @@ specification would fail, and *margin* where only margin is lost.
      - report
      - None needed (0.016 to 0.023 %FS). The model's agreement is to be read at that sample first.
      - Step bench at every corner and crossing, which prints the cycle of the worst error.
+   * - F6
+     - A 60 Hz sine held for thousands of cycles at ff_hot reset the whole sequencer now and then,
+       holding the integrators for 8 cycles each time. No bench ran past cycle 320.
+     - blocks
+     - The cause is ngspice's 2.5 ns steps across the 5 ns clock edge, an eighth of the 20 ns print
+       step, which solved every kit flip-flop into reset at once. The filter's transient benches now
+       take a 2 ns print step (see the design failures, "Spontaneous resets of the sequencer at
+       ff_hot").
+     - Two 3000-cycle sine runs that showed 1 and 5 resets, and the rerun with the 2 ns step that
+       showed none where the 20 ns step repeated two. The sequence bench's rows (no hold after the
+       first, no fall of run, no missed phase over 1000 cycles at every corner) run in CI, but that
+       bench saw no reset with the old step either, so a bench that catches it is still pending.
+   * - F7
+     - Out of CI, the step bench at tt with 8 mismatch samples gave 0.016 to 0.388 %FS, so sample 8
+       misses the 0.3% of the typical step row. The errors rank with how far o1 was still drifting
+       before the step, which points at offset settling after hold rather than the step response.
+     - blocks
+     - Open. Either the reference takes the offset's own settling into account or the hold leaves
+       less offset to settle; listed in the pending list.
+     - The mismatch runs (Crossings, "Mismatch").

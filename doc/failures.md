@@ -85,3 +85,21 @@ The first sequence bench held en high for 3000 cycles and did not finish at ff_h
 2026-12-24 06:11). The sequencer and clock generator cost about 0.6 s of CPU a cycle, nearly as much
 as the whole filter, because the kit cells' edges set the time steps in both. Fix: 1000 cycles at
 every corner, which keeps each run near 10 minutes.
+
+## Spontaneous resets of the sequencer at ff_hot
+
+With a 60 Hz sine at the input, the whole filter at ff_hot reset its sequencer now and then:
+en_meta, run and hold_n of every flip-flop fell together while en stayed at 1.98 V, the clocks
+stopped for two cycles and the integrators were held for eight. Two 3000-cycle runs of the step
+bench's deck with the extracted core, a sine in place of the step, outside signoff (started
+2026-12-24 07:21) showed one reset with 0.3 V a side (cycle 1248) and five with 0.15 V a side
+(cycles 1042, 1082, 2018, 2244, 2681). At every one ngspice had reached the rising clock breakpoint
+with a 160 ns step and crossed the 5 ns edge in 2.5 ns steps, an eighth of the deck's 20 ns print
+step. The clock buffer's output went from 0 to 1.78 V in one step, and in the next every
+flip-flop's solution landed in its reset state. Cause: the simulator's step across the clock edge,
+with the kit cells' small internal capacitance, not the circuit. Fix: the transient benches of
+the filter take a 2 ns print step, so the steps after each breakpoint are 0.25 ns. The rerun of
+the 0.15 V deck to cycle 1100 (started 09:36) showed no reset, where the same deck with the 20 ns
+step repeated the resets at cycles 1042 and 1082, and both took the same time (2053 s and 2025 s).
+The sequence bench of 1000 cycles a corner saw no reset even with the 20 ns step, so it does not
+catch this failure yet.
