@@ -138,14 +138,19 @@ the KLU solver, set once in `signoff/colnotch.toml`. The floor stands for wiring
 leave out, and without it the kit's flip-flops of the sequencer lose their state in ngspice (see
 Design failures, "Sequencer flip-flops lost their state in the filter transient").
 
-Run A took 5 min 33 s for the four corners side by side (16 min 22 s of CPU), and run B 7 min 51 s.
-The tt step transient alone took 3 min 21 s of one core in the last run made of it alone
-(`signoff sim signoff/colnotch.toml step --corner tt`, started 2026-12-24 00:37, with the clock
-generator before its last change), within the 5-minute budget of review finding R9.
+The crossing runs, the switch-resistance sweep, the supply ramp with en high and the mismatch runs
+at tt are recorded in `doc/crossings.md`. Every block works at the five crossings. With mismatch, the
+step bench at tt gave up to 0.388 %FS on one sample of eight, over the 0.3% of the typical row,
+which stands in `signoff/pending`.
 
-The whole CI, `.ci/run` on a clean clone with an empty HOME (started 2026-12-24 01:20), took
-6 min 38 s on 8 cores (40 min of CPU). Its `signoff run` ended SIGNOFF OPEN, every miss being on the
-pending list, with the same worst-corner figures as the table above.
+The filter's transient benches take a 2 ns print step. With 20 ns, ngspice crossed each clock edge
+in 2.5 ns steps and now and then solved every flip-flop of the sequencer into reset at ff_hot (see
+Design failures, "Spontaneous resets of the sequencer at ff_hot").
+
+The whole CI, `.ci/run` on a clean clone with an empty HOME (started 2026-12-24 07:50, before the
+crossing runs were merged and before the 2 ns step), took 36 min 20 s on 8 cores shared with other
+simulations (load average about 12), and 146 min of CPU. Its `signoff run` ended SIGNOFF OPEN on
+colnotch, every miss being on the pending list, and SIGNOFF PASS on the core.
 
 ## Set-up
 
