@@ -147,10 +147,11 @@ The filter's transient benches take a 2 ns print step. With 20 ns, ngspice cross
 in 2.5 ns steps and now and then solved every flip-flop of the sequencer into reset at ff_hot (see
 Design failures, "Spontaneous resets of the sequencer at ff_hot").
 
-The whole CI, `.ci/run` on a clean clone with an empty HOME (started 2026-12-24 07:50, before the
-crossing runs were merged and before the 2 ns step), took 36 min 20 s on 8 cores shared with other
-simulations (load average about 12), and 146 min of CPU. Its `signoff run` ended SIGNOFF OPEN on
-colnotch, every miss being on the pending list, and SIGNOFF PASS on the core.
+The whole CI, `.ci/run` on a clean clone with an empty HOME (started 2026-12-24 10:32, on the
+circuits and benches of this commit but for documents), took 28 min 37 s on 8 cores and 165 min of
+CPU. Its `signoff run` ended SIGNOFF OPEN on colnotch, every miss being on the pending list, and
+SIGNOFF PASS on the core. Its step runs gave 0.016 / 0.015 / 0.019 / 0.022 %FS at tt / ss_cold /
+ss_hot / ff_hot, and its sequence runs no hold after the first and no fall of run at any corner.
 
 ## Set-up
 
