@@ -18,8 +18,12 @@ ibias vdd ibias 10u
 vvcm vcm_src 0 pwl(0 0 {tramp} {vdd/2})
 rvcm vcm_src vcm 100
 
+* The clock repeats from the middle of its high phase. A PULSE repeats from the start of its
+* rise, where ngspice's rounding of time after 2^-7 s (1000 cycles) can skip the breakpoint at
+* the end of the rise, so the edge is crossed in one step and the kit flip-flops may reset.
 * clock, and en tied high through the pad
-vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
+vclk clk_src 0 pwl(0 0 5n {vdd} {period/4} {vdd} {period/2} {vdd} {period/2+5n} 0 {period} 0
++ {period+5n} {vdd} {5*period/4} {vdd}) r={period/4}
 rclk clk_src clk 1k
 ren vdd en 1k
 
@@ -36,9 +40,6 @@ cadcn outn 0 2p
 
 .save v(vdd) v(vcm) v(outp) v(outn) v(xdut.run) v(xdut.hold) v(xdut.vcmi)
 + v(xdut.o1p) v(xdut.o1n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
-* ngspice's first step after each clock breakpoint is an eighth of this print step. At 20 ns it
-* crossed the 5 ns clock edge in two 2.5 ns steps and could solve every kit flip-flop into its
-* reset state at once, so the step is 2 ns.
 .tran 2n {tend} 0 50n
 
 .meas tran period_s param='period'

@@ -1,10 +1,14 @@
-colnotch sequencer and clock generator over a thousand cycles
-* vdd ramps with en low, en rises at 20 us and stays high for 1000 cycles. The post script counts
-* the holds after the first, the falls of run and the missed p1 pulses, all of which must be zero.
+colnotch sequencer and clock generator late in a long run
+* vdd ramps with en low and the clock stopped, the clock starts at 2^-6 s (15.6 ms) and en rises
+* 20 us later and stays high for 1000 cycles. The post script counts the holds after the first,
+* the falls of run, the missed p1 pulses and the clock edges that ngspice crossed in fewer than
+* three steps, all of which must be zero, and times the first hold. The cycles lie where those of
+* a 3000-cycle run do, since ngspice's rounding of time grows with it.
 
 .param vdd=1.8
 .param period=7.8125u
-.param ton=20u
+.param tclk=15.625m
+.param ton={tclk + 20u}
 .param cycles=1000
 .param tend={ton + cycles*period}
 
@@ -14,8 +18,12 @@ colnotch sequencer and clock generator over a thousand cycles
 vsup vdd 0 pwl(0 0 10u {vdd})
 vgnd vss 0 0
 
+* The clock repeats from the middle of its high phase. A PULSE repeats from the start of its
+* rise, where ngspice's rounding of time after 2^-7 s (1000 cycles) can skip the breakpoint at
+* the end of the rise, so the edge is crossed in one step and the kit flip-flops may reset.
 * clock and enable, through the driving pad's resistance
-vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
+vclk clk_src 0 pwl(0 0 5n {vdd} {period/4} {vdd} {period/2} {vdd} {period/2+5n} 0 {period} 0
++ {period+5n} {vdd} {5*period/4} {vdd}) r={period/4} td={tclk}
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 {ton} 0 {ton+5n} {vdd})
 ren en_src en 1k
@@ -35,15 +43,15 @@ cp2dn p2d_n vss 1.15p
 chold hold vss 150f
 choldn hold_n vss 150f
 
-* The filter benches run with this step limit, so the flip-flops see the same time steps.
 .save v(hold) v(run) v(p1)
-* ngspice's first step after each clock breakpoint is an eighth of this print step. At 20 ns it
-* crossed the 5 ns clock edge in two 2.5 ns steps and could solve every kit flip-flop into its
-* reset state at once, so the step is 2 ns.
-.tran 2n {tend} 0 200n
+* A 1 us step limit keeps the idle 15.6 ms cheap and stays under the quarter period between the
+* clock's repeat point and its next edge.
+.tran 20n {tend} 0 1u
 
 .meas tran period_s param='period'
 .meas tran enable_s param='ton'
+.meas tran clock_start_s param='tclk'
+.meas tran clock_edge_s param='5n'
 .meas tran supply_v param='vdd'
 
 * quit ends the batch run here, so that ngspice does not run the transient a second time

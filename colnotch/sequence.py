@@ -47,14 +47,35 @@ def count(time, hold, run, phase, supply, period, enable):
     return first_hold, extra_holds, run_drops, missed, expected
 
 
+def coarse_edges(time, start, period, edge, fewest=3):
+    """(clock edges crossed in fewer than fewest time steps, points inside the sparsest edge, edges).
+
+    Rising edges start at start + k period, falling edges half a period later. Every accepted time
+    point of the run is in the waveform file, so the points inside an edge are ngspice's steps.
+    """
+    count = int(np.floor((time[-1] - start - edge) / period * 2)) + 1
+    if count < 2:
+        raise runfiles.RunError("the run holds no whole clock edge")
+    edges = start + np.arange(count) * period / 2
+    # steps of n time points leave n - 1 of them inside the edge
+    margin = 1e-6 * edge
+    inside = np.searchsorted(time, edges + edge - margin) - np.searchsorted(time, edges + margin)
+    return int(np.sum(inside < fewest - 1)), int(inside.min()), count
+
+
 def main():
     folder = runfiles.run_folder()
     log = runfiles.read_text(folder / "run.log")
-    found = runfiles.figures(log, ["period_s", "enable_s", "supply_v"])
+    found = runfiles.figures(log, ["period_s", "enable_s", "supply_v", "clock_start_s", "clock_edge_s"])
     time, (hold, run, phase) = runfiles.waveforms(folder / "sequence.dat", 3)
     first, extra, drops, missed, cycles = count(time, hold, run, phase, found["supply_v"],
                                                 found["period_s"], found["enable_s"])
+    coarse, sparsest, edges = coarse_edges(time, found["clock_start_s"], found["period_s"],
+                                           found["clock_edge_s"])
     print(f"cycles_checked = {cycles}")
+    print(f"clock_edges = {edges}")
+    print(f"sparsest_edge_points = {sparsest}")
+    print(f"coarse_edges = {coarse}")
     print(f"first_hold_cycles = {first:.3f}")
     print(f"run_drops = {drops}")
     print(f"missed_phases = {missed}")

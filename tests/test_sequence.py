@@ -62,3 +62,35 @@ def test_a_garbled_waveform_file_fails(tmp_path):
     path.write_text("0 0 0 1.8\n1e-9 0.1 1e-9\n")
     with pytest.raises(runfiles.RunError):
         runfiles.waveforms(path, 3)
+
+
+def edge_times(cycles=20, start=5e-6, points=10, skip=()):
+    """Time points of a run whose clock edges (5 ns) each hold points steps, except those in skip."""
+    quiet = np.arange(0, start + cycles * PERIOD, 50e-9)
+    edges = start + np.arange(2 * cycles) * PERIOD / 2
+    inner = [edge + np.arange(1, points) * 5e-9 / points
+             for index, edge in enumerate(edges) if index not in skip]
+    return np.unique(np.concatenate([quiet, edges, edges + 5e-9] + inner))
+
+
+def test_clock_edges_with_fine_steps_are_not_coarse():
+    coarse, sparsest, edges = sequence.coarse_edges(edge_times(), 5e-6, PERIOD, 5e-9)
+    assert (coarse, sparsest) == (0, 9)
+    assert edges == 40
+
+
+def test_an_edge_crossed_in_one_step_is_counted():
+    coarse, sparsest, _ = sequence.coarse_edges(edge_times(skip=(7, 12)), 5e-6, PERIOD, 5e-9)
+    assert (coarse, sparsest) == (2, 0)
+
+
+def test_an_edge_crossed_in_two_steps_is_counted():
+    time = edge_times(skip=(4,))
+    time = np.unique(np.append(time, 5e-6 + 2 * PERIOD + 2.5e-9))
+    coarse, sparsest, _ = sequence.coarse_edges(time, 5e-6, PERIOD, 5e-9)
+    assert (coarse, sparsest) == (1, 1)
+
+
+def test_a_run_that_ends_before_the_clock_starts_fails():
+    with pytest.raises(runfiles.RunError, match="no whole clock edge"):
+        sequence.coarse_edges(np.linspace(0, 4e-6, 100), 5e-6, PERIOD, 5e-9)
