@@ -20,6 +20,10 @@ FULL_SCALE_V = 1.2
 HOLD_CYCLES = 200
 # Sample just before each rising clock edge, at the end of p2, where both outputs are valid.
 SAMPLE_LEAD_S = 50e-9
+# Hold is released near cycle 10 and the step enters in cycle 30.
+FIT_CYCLES = 15
+# The offset's drift fits the real runs to a few microvolts.
+FIT_LIMIT_V = 1e-3
 ROLES = ("D", "G", "C", "B", "I", "A", "E")
 SIDES = ("p", "n")
 
@@ -87,46 +91,102 @@ def drawn_capacitors(values, devices):
     return sums
 
 
-def ideal_step(caps, inputs):
-    """Output o2 of one half circuit for the sampled input changes, from rest.
+def half_response(caps, inputs, start=(0.0, 0.0), drift=(0.0, 0.0), last_input=0.0):
+    """Outputs (v1, v2) of one half circuit for the sampled inputs.
 
-    D [V1(n) - V1(n-1)] = C V2(n-1) + G u(n-1)
-    B [V2(n) - V2(n-1)] = -I [u(n) - u(n-1)] - A V1(n) - E V2(n)
+    D [V1(n) - V1(n-1)] = C V2(n-1) + G u(n-1) + D r1
+    B [V2(n) - V2(n-1)] = -I [u(n) - u(n-1)] - A V1(n) - E V2(n) + (B + E) r2
+
+    start holds V1 and V2 before the first input, and drift (r1, r2) the filter's own offset
+    charge each cycle, in volts on each integrator.
     """
     d, g, c, b, i, a, e = (caps[role] for role in ROLES)
-    v1 = v2 = u_last = 0.0
-    out = np.empty(len(inputs))
+    v1, v2 = start
+    u_last = last_input
+    first = np.empty(len(inputs))
+    second = np.empty(len(inputs))
     for n, u in enumerate(inputs):
-        v1 += (c * v2 + g * u_last) / d
-        v2 = (b * v2 - i * (u - u_last) - a * v1) / (b + e)
-        out[n] = v2
+        v1 += (c * v2 + g * u_last) / d + drift[0]
+        v2 = (b * v2 - i * (u - u_last) - a * v1) / (b + e) + drift[1]
+        first[n], second[n] = v1, v2
         u_last = u
-    return out
+    return first, second
+
+
+def ideal_step(caps, inputs):
+    """Output o2 of one half circuit for the sampled input changes, from rest."""
+    return half_response(caps, inputs)[1]
+
+
+def response(caps, inputs, start=(0.0, 0.0), drift=(0.0, 0.0), last_input=0.0):
+    """Differential (o1, outp - outn) for a differential input.
+
+    The top level crosses o2 onto the outputs, so the output is minus the mean of both halves'
+    o2, and o1 (o1p - o1n) is the mean of both halves' v1.
+    """
+    halves = [half_response(caps[side], inputs, start, drift, last_input) for side in SIDES]
+    first = 0.5 * (halves[0][0] + halves[1][0])
+    return first, -0.5 * (halves[0][1] + halves[1][1])
 
 
 def reference(caps, inputs):
-    """Differential output outp - outn for a differential input.
+    """Differential output outp - outn for a differential input, from rest."""
+    return response(caps, inputs)[1]
 
-    The top level crosses o2 onto the outputs, so the output is minus the mean of both
-    halves' o2 response.
+
+def offset_drift(caps, before, first_stage, output, inputs):
+    """Start state and drift (r1, r2) that best explain the samples before the step.
+
+    Mismatch leaves each OTA an input offset and each switch pair unequal charge, and the filter
+    answers that constant charge with its own poles, slowly next to the 200 held cycles. We fit
+    the two drifts to the cycles between hold and step, so that the offset's settling is not
+    counted as tracking error. Returns (start, drift, residual in volts).
     """
-    return -0.5 * (ideal_step(caps["p"], inputs) + ideal_step(caps["n"], inputs))
+    start = (first_stage[0], -output[0])
+    steps = inputs[1:before]
+    base = response(caps, steps, start, last_input=inputs[0])
+    columns = [response(caps, steps, start, unit, inputs[0]) for unit in ((1.0, 0.0), (0.0, 1.0))]
+    measured = np.concatenate([first_stage[1:before], output[1:before]])
+    model = np.concatenate(base)
+    basis = np.column_stack([np.concatenate(column) - model for column in columns])
+    drift, *_ = np.linalg.lstsq(basis, measured - model, rcond=None)
+    residual = measured - model - basis @ drift
+    return start, tuple(drift), float(np.max(np.abs(residual)))
 
 
-def tracking(time, output, inputs, caps, period, step_time, cycles=HOLD_CYCLES):
-    """Worst deviation from the reference over the held cycles, in % of full scale."""
+def settled_offset(caps, drift):
+    """Differential output offset once the drift has settled (u = 0)."""
+    # V1 stops moving when C V2 = -D r1, and the output is minus V2
+    return caps["p"]["D"] * drift[0] / caps["p"]["C"]
+
+
+def tracking(time, output, inputs, caps, period, step_time, first_stage, cycles=HOLD_CYCLES):
+    """(worst deviation over the held cycles in % of full scale, its cycle, offset fit).
+
+    The samples from FIT_CYCLES before the step set the state and the offset drift, and the
+    reference runs on from there with the sampled input.
+    """
     first = int(np.floor(step_time / period))
-    instants = (np.arange(first, first + cycles + 1) + 1) * period - SAMPLE_LEAD_S
-    before = first * period - SAMPLE_LEAD_S
-    if before <= time[0]:
-        raise runfiles.RunError("the run holds no sample before the step")
-    out = runfiles.sample(time, output, instants) - runfiles.sample(time, output, [before])[0]
-    drive = runfiles.sample(time, inputs, instants) - runfiles.sample(time, inputs, [before])[0]
-    if np.max(np.abs(drive)) < 0.95 * FULL_SCALE_V:
-        raise runfiles.RunError(f"the input moved only {np.max(np.abs(drive)):.3g} V, not a full-scale step")
-    error = out - reference(caps, drive)
+    cycle = np.arange(first - FIT_CYCLES - 1, first + cycles + 1)
+    instants = (cycle + 1) * period - SAMPLE_LEAD_S
+    if instants[0] <= time[0]:
+        raise runfiles.RunError("the run holds too few samples before the step")
+    out = runfiles.sample(time, output, instants)
+    stage = runfiles.sample(time, first_stage, instants)
+    drive = runfiles.sample(time, inputs, instants)
+    before = FIT_CYCLES + 1
+    moved = drive[before:] - drive[before - 1]
+    if np.max(np.abs(moved)) < 0.95 * FULL_SCALE_V:
+        raise runfiles.RunError(f"the input moved only {np.max(np.abs(moved)):.3g} V, not a full-scale step")
+    start, drift, residual = offset_drift(caps, before, stage, out, drive)
+    if residual > FIT_LIMIT_V:
+        raise runfiles.RunError(f"the cycles before the step depart {1e3 * residual:.3g} mV from the "
+                                "filter's equations with a constant offset")
+    model = response(caps, drive[1:], start, drift, drive[0])[1]
+    error = out[before:] - model[before - 1:]
     worst = int(np.argmax(np.abs(error)))
-    return 100 * abs(error[worst]) / FULL_SCALE_V, worst
+    fit = {"drift": drift, "residual": residual, "before": out[before - 1]}
+    return 100 * abs(error[worst]) / FULL_SCALE_V, worst, fit
 
 
 def peaks(time, signals, period, step_time, cycles=HOLD_CYCLES):
@@ -146,12 +206,16 @@ def main():
     found = runfiles.figures(log, ["period_s", "step_time_s", "power_mw"])
     caps = drawn_capacitors(runfiles.printed_parameters(log, "capacitance"), devices)
     time, (output, inputs, first) = runfiles.waveforms(folder / WAVES, 3)
-    error, worst = tracking(time, output, inputs, caps, found["period_s"], found["step_time_s"])
+    error, worst, fit = tracking(time, output, inputs, caps, found["period_s"], found["step_time_s"],
+                                 first)
     out1, out2 = peaks(time, [first, output], found["period_s"], found["step_time_s"])
     print(f"power_mw = {found['power_mw']:.5f}")
     print(f"out1_peak_v = {out1:.4f}")
     print(f"out2_peak_v = {out2:.4f}")
     print(f"error_cycle = {worst}")
+    print(f"offset_before_step_mv = {1e3 * fit['before']:.3f}")
+    print(f"offset_settled_mv = {1e3 * settled_offset(caps, fit['drift']):.3f}")
+    print(f"offset_fit_residual_uv = {1e6 * fit['residual']:.2f}")
     print(f"kz = {caps['p']['A'] * caps['p']['G'] / (caps['p']['D'] * caps['p']['I']):.6e}")
     print(f"error_pct = {error:.4f}")
 

@@ -11,25 +11,43 @@ HALF = {"D": 246 * UNIT, "G": 0.25 * UNIT, "C": 6 * UNIT, "B": 60 * UNIT,
 CAPS = {"p": dict(HALF), "n": dict(HALF)}
 
 
-def waveform(caps=CAPS, extra=None, invert=False, garbage_in_p1=True, cycles=240):
-    """Output and input the way the step bench shows them: valid at the end of p2 only."""
+def waveform(caps=CAPS, extra=None, invert=False, garbage_in_p1=True, cycles=240,
+             drift=(0.0, 0.0), drift_after=None, drift_from=0, offset=0.01):
+    """Output, input and o1 the way the step bench shows them: valid at the end of p2 only.
+
+    The filter rests until cycle drift_from, then drifts by (r1, r2) a cycle, or by drift_after
+    once the step has come.
+    """
     # a 12.5 ns grid puts a point exactly on every sample instant
     points = 625
     time = np.arange(cycles * points) * PERIOD / points
     inputs = np.where(time >= STEP_TIME, 1.2, 0.0)
     first = int(STEP_TIME // PERIOD)
-    drive = np.full(cycles - first, 1.2)
-    ideal = step.reference(caps, drive)
+    drive = np.where(np.arange(cycles) >= first, 1.2, 0.0)
+    stage = np.zeros(cycles)
+    ideal = np.zeros(cycles)
+    after = drift if drift_after is None else drift_after
+    state, last = (0.0, 0.0), 0.0
+    for start, stop, rate in ((drift_from, first, drift), (first, cycles, after)):
+        one, two = step.response(caps, drive[start:stop], state, rate, last)
+        stage[start:stop], ideal[start:stop] = one, two
+        state, last = (one[-1], -two[-1]), drive[stop - 1]
     if extra is not None:
-        ideal = ideal + extra(np.arange(len(ideal)))
+        ideal[first:] = ideal[first:] + extra(np.arange(cycles - first))
     if invert:
-        ideal = -ideal
+        ideal[first:] = -ideal[first:]
     cycle = np.floor(time / PERIOD).astype(int)
-    index = cycle - first
-    output = np.where(index >= 0, ideal[np.clip(index, 0, None)], 0.0) + 0.01
+    output = ideal[cycle] + offset
+    first_stage = stage[cycle]
     if garbage_in_p1:
         output = np.where((time % PERIOD) < PERIOD / 2, -0.3, output)
-    return time, output, inputs
+        first_stage = np.where((time % PERIOD) < PERIOD / 2, 0.4, first_stage)
+    return time, output, inputs, first_stage
+
+
+def track(time, output, inputs, first_stage, caps=CAPS):
+    error, worst, _ = step.tracking(time, output, inputs, caps, PERIOD, STEP_TIME, first_stage)
+    return error, worst
 
 
 def test_reference_passband_gain_is_i_over_b_plus_e():
@@ -43,44 +61,78 @@ def test_reference_settles_to_the_dc_gain_g_over_c():
 
 
 def test_exact_response_tracks_with_no_error_despite_p1_glitches():
-    time, output, inputs = waveform()
-    error, _ = step.tracking(time, output, inputs, CAPS, PERIOD, STEP_TIME)
+    time, output, inputs, stage = waveform()
+    error, _ = track(time, output, inputs, stage)
     assert error == pytest.approx(0, abs=1e-9)
 
 
 def test_a_known_deviation_is_reported_in_percent_of_full_scale():
     bump = lambda n: np.where(n == 57, 0.6e-3, 0.0)
-    time, output, inputs = waveform(extra=bump)
-    error, worst = step.tracking(time, output, inputs, CAPS, PERIOD, STEP_TIME)
+    time, output, inputs, stage = waveform(extra=bump)
+    error, worst = track(time, output, inputs, stage)
     assert error == pytest.approx(0.05, rel=1e-6)
     assert worst == 57
 
 
 def test_a_deviation_after_the_held_cycles_is_not_counted():
     bump = lambda n: np.where(n == 205, 0.1, 0.0)
-    time, output, inputs = waveform(extra=bump)
-    error, _ = step.tracking(time, output, inputs, CAPS, PERIOD, STEP_TIME)
+    time, output, inputs, stage = waveform(extra=bump)
+    error, _ = track(time, output, inputs, stage)
     assert error == pytest.approx(0, abs=1e-9)
 
 
 def test_an_inverted_output_fails_by_far():
-    time, output, inputs = waveform(invert=True)
-    error, _ = step.tracking(time, output, inputs, CAPS, PERIOD, STEP_TIME)
+    time, output, inputs, stage = waveform(invert=True)
+    error, _ = track(time, output, inputs, stage)
     assert error > 60
 
 
 def test_sampling_in_p1_would_be_caught(monkeypatch):
-    time, output, inputs = waveform()
+    time, output, inputs, stage = waveform()
     monkeypatch.setattr(step, "SAMPLE_LEAD_S", PERIOD / 2 + 50e-9)
-    error, _ = step.tracking(time, output, inputs, CAPS, PERIOD, STEP_TIME)
+    error, _ = track(time, output, inputs, stage)
     assert error > 10
 
 
 def test_a_half_sized_gain_capacitor_is_caught():
     wrong = {"p": dict(HALF, I=15 * UNIT), "n": dict(HALF, I=15 * UNIT)}
-    time, output, inputs = waveform()
-    error, _ = step.tracking(time, output, inputs, wrong, PERIOD, STEP_TIME)
+    time, output, inputs, stage = waveform()
+    error, _ = track(time, output, inputs, stage, wrong)
     assert error > 10
+
+
+def test_offset_settling_before_the_step_is_not_tracking_error():
+    drift = (2e-4, -1e-4)
+    time, output, inputs, stage = waveform(drift=drift, drift_from=10, offset=0.0)
+    error, worst, fit = step.tracking(time, output, inputs, CAPS, PERIOD, STEP_TIME, stage)
+    assert error == pytest.approx(0, abs=1e-6)
+    assert fit["drift"] == pytest.approx(drift, rel=1e-6)
+    # the settling alone is well over the typical limit
+    quiet = waveform(drift=drift, drift_from=10)[1] - waveform()[1]
+    assert 100 * np.max(np.abs(quiet)) / 1.2 > 0.3
+
+
+def test_a_drift_that_starts_with_the_step_is_counted():
+    time, output, inputs, stage = waveform(drift_after=(2e-4, 0.0))
+    error, _ = track(time, output, inputs, stage)
+    assert error > 0.3
+
+
+def test_the_settled_offset_follows_from_the_first_drift():
+    assert step.settled_offset(CAPS, (6e-5, 0.0)) == pytest.approx(-1e-3 * -246 / 6 * 6e-2, rel=1e-9)
+
+
+def test_a_first_stage_that_does_not_follow_the_filter_fails():
+    time, output, inputs, stage = waveform()
+    noise = np.random.default_rng(1).normal(0, 0.01, len(time))
+    with pytest.raises(runfiles.RunError, match="before the step"):
+        track(time, output, inputs, stage + noise)
+
+
+def test_a_step_too_early_for_the_offset_fit_fails():
+    time, output, inputs, stage = waveform()
+    with pytest.raises(runfiles.RunError, match="too few samples"):
+        step.tracking(time, output, inputs, CAPS, PERIOD, 10 * PERIOD, stage)
 
 
 CORE = """.subckt colnotch_core vdd vss inp inn vcm vcmi s1p s1n o1p o1n s2p s2n o2p o2n
@@ -153,15 +205,15 @@ def test_the_deck_prints_every_core_mim_and_takes_the_corner_supply(tmp_path):
 
 
 def test_a_run_without_a_step_fails():
-    time, output, inputs = waveform()
+    time, output, inputs, stage = waveform()
     with pytest.raises(runfiles.RunError, match="full-scale"):
-        step.tracking(time, output, inputs * 0.1, CAPS, PERIOD, STEP_TIME)
+        track(time, output, inputs * 0.1, stage)
 
 
 def test_a_run_that_ends_early_fails():
-    time, output, inputs = waveform(cycles=150)
+    time, output, inputs, stage = waveform(cycles=150)
     with pytest.raises(runfiles.RunError, match="outside the run"):
-        step.tracking(time, output, inputs, CAPS, PERIOD, STEP_TIME)
+        track(time, output, inputs, stage)
 
 
 def test_peaks_are_taken_over_the_held_cycles_only():
@@ -174,6 +226,6 @@ def test_peaks_are_taken_over_the_held_cycles_only():
 
 
 def test_a_step_of_half_the_full_scale_fails():
-    time, output, inputs = waveform()
+    time, output, inputs, stage = waveform()
     with pytest.raises(runfiles.RunError, match="full-scale"):
-        step.tracking(time, output, inputs * 0.5, CAPS, PERIOD, STEP_TIME)
+        track(time, output, inputs * 0.5, stage)
