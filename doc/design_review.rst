@@ -140,19 +140,27 @@ specification would fail, and *margin* where only margin is lost.
      - A 60 Hz sine held for thousands of cycles at ff_hot reset the whole sequencer now and then,
        holding the integrators for 8 cycles each time. No bench ran past cycle 320.
      - blocks
-     - The cause is ngspice's 2.5 ns steps across the 5 ns clock edge, an eighth of the 20 ns print
-       step, which solved every kit flip-flop into reset at once. The filter's transient benches now
-       take a 2 ns print step (see the design failures, "Spontaneous resets of the sequencer at
-       ff_hot").
-     - Two 3000-cycle sine runs that showed 1 and 5 resets, and the rerun with the 2 ns step that
-       showed none where the 20 ns step repeated two. The sequence bench's rows (no hold after the
-       first, no fall of run, no missed phase over 1000 cycles at every corner) run in CI, but that
-       bench saw no reset with the old step either, so a bench that catches it is still pending.
+     - The clock was a PULSE source, which repeats from the start of its rise. After 2^-7 s ngspice's
+       rounding of time now and then skipped the breakpoint at the end of the rise, the edge was
+       crossed in one step, and the kit flip-flops could land in reset. Every clocked bench now
+       drives the clock from a PWL source that repeats in the middle of its high phase (see the
+       design failures, "Spontaneous resets of the sequencer at ff_hot"). An earlier fix, a 2 ns
+       print step, did not address it, because the print step does not set ngspice's steps.
+     - The sequencer and clock generator runs with the clock started late, which show coarse edges
+       and wrong holds with the PULSE and none with the PWL. The sequence bench starts its clock at
+       2^-6 s and its rows (no hold after the first, a first hold of 8 cycles, no fall of run, no
+       missed phase, no clock edge crossed in fewer than three steps, over 1000 cycles) run at
+       every corner in CI. A test of the decks refuses a repeating PULSE clock.
    * - F7
      - Out of CI, the step bench at tt with 8 mismatch samples gave 0.016 to 0.388 %FS, so sample 8
-       misses the 0.3% of the typical step row. The errors rank with how far o1 was still drifting
-       before the step, which points at offset settling after hold rather than the step response.
+       missed the 0.3% of the typical step row. The errors ranked with how far o1 was still
+       drifting before the step.
      - blocks
-     - Open. Either the reference takes the offset's own settling into account or the hold leaves
-       less offset to settle; listed in the pending list.
-     - The mismatch runs (Crossings, "Mismatch").
+     - The offset was still settling after hold when the step came, and the reference, which
+       started from rest, had no offset. The reference now starts from both integrators' state
+       before the step and carries a constant offset charge on each, fitted to the 15 cycles before
+       the step (see the design failures, "Offset settling counted as step error").
+     - The step post's tests (an offset settling before the step is not counted, a drift that
+       starts with the step is) and the rerun of the mismatch samples (Crossings, "Mismatch"),
+       where seven samples track within 0.022%. The eighth (sample 7) misses because ngspice
+       solved its hold flip-flop into reset at cycle 116, which stays open in the pending list.

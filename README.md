@@ -83,18 +83,20 @@ real-number model yet.
 
 | Figure | Limit of the specification | tt | ss_cold | ss_hot | ff_hot | Core | Run |
 |---|---|---|---|---|---|---|---|
-| step error (% of 1.2 V) | 0.3 at tt, 0.5 at every corner | 0.016 | 0.015 | 0.019 | 0.023 | extracted | A |
-| power (mW) | 0.6 at tt | 0.186 | 0.162 | 0.166 | 0.213 | extracted | A |
-| out1 peak on the step (V differential) | | 0.556 | 0.558 | 0.560 | 0.557 | extracted | A |
-| out2 peak on the step (V differential) | | 0.600 | 0.600 | 0.600 | 0.601 | extracted | A |
+| step error (% of 1.2 V) | 0.3 at tt, 0.5 at every corner | 0.0158 | 0.0160 | 0.0193 | 0.0188 | extracted | C |
+| power (mW) | 0.6 at tt | 0.186 | 0.162 | 0.166 | 0.212 | extracted | C |
+| out1 peak on the step (V differential) | | 0.556 | 0.558 | 0.559 | 0.557 | extracted | C |
+| out2 peak on the step (V differential) | | 0.600 | 0.600 | 0.600 | 0.601 | extracted | C |
 | phase margin OTA1 / OTA2 (deg) | 60 | 88.5 / 90.7 | 92.0 / 92.2 | 89.7 / 91.1 | 87.9 / 90.2 | extracted | A |
 | phase margin CMFB1 / CMFB2 (deg) | 60 | 87.0 / 90.2 | 96.5 / 91.1 | 90.6 / 90.8 | 85.4 / 89.5 | extracted | A |
 | OTA DC gain at the output CM (dB) | | 72.7 / 72.7 | 73.2 / 73.2 | 73.0 / 73.0 | 71.7 / 71.7 | extracted | A |
-| output CM settling after enable (cycles) | 20 | 1.43 | 2.43 | 2.43 | 0.43 | extracted | B |
-| output CM offset from vcm at the end (mV) | | 0.27 | 0.16 | 0.94 | 1.51 | extracted | B |
+| output CM settling after enable (cycles) | 20 | 1.43 | 2.43 | 2.43 | 0.43 | extracted | C |
+| output CM offset from vcm at the end (mV) | | 0.25 | 0.16 | 0.93 | 1.09 | extracted | C |
 | dynamic range, 20 Hz to 10 kHz (dB), estimate | 60 | 71.9 | 72.7 | 71.5 | 71.4 | not used | B |
 | clock non-overlap (ns), the project's row | 10 | 31.4 | 62.7 | 58.8 | 19.8 | not used | B |
 | delay of p1d/p2d (ns), the project's row | 5 | 18.2 | 35.6 | 33.6 | 11.3 | not used | B |
+| first hold after en (cycles), the project's row | 7.5 to 8.5 | 8.000 | 8.001 | 8.001 | 8.000 | not used | D |
+| holds after the first, falls of run, missed p1, coarse clock edges, over 1000 cycles | 0 each | 0 | 0 | 0 | 0 | not used | D |
 
 - A: `signoff sim signoff/colnotch.toml step loop -j 3`, started 2026-12-24 06:52.
 - B: `signoff sim signoff/colnotch.toml enable noise clkgen -j 3`, started 2026-12-24 07:10.
@@ -102,6 +104,10 @@ real-number model yet.
   worse of power-up and a second enable after 10 cycles low. The dynamic range is an estimate from
   .noise of each OTA in its phase networks plus kT/C of every switched capacitor, because ngspice
   has no periodic noise analysis. Total noise at o2 is 54.0 uV rms at tt.
+- C: `signoff sim signoff/colnotch.toml sequence step enable -j 6`, started 2026-12-24 15:48,
+  with the PWL clock.
+- D: `signoff sim signoff/colnotch.toml sequence -j 4`, started 2026-12-24 16:26. The sequence
+  bench starts the clock at 15.6 ms and counts over the 1000 cycles after en.
 
 The drawn core has its own configuration, `signoff/core.toml`, with DRC, LVS and extraction and
 one row, kz within 1% of its target over 8 mismatch samples at tt, at ss, -40 C, 1.62 V with cap
@@ -122,12 +128,15 @@ and the drawn wiring adds about 0.33% to every capacitor, so the ratios hold. Th
 
 The peaks are the largest differential value at any time point of the 200 held cycles, so they
 include the switching spikes. Sampled at the end of each p2, the step moves out1 by 0.550 V and out2
-by 0.591 V at all four corners of run A, within the 0.6 V differential of the swing budget and as
+by 0.591 V at all four corners of run A (06:52), within the 0.6 V differential of the swing budget and as
 the calculator gives.
 
 The step error is the worst deviation, over 200 cycles, of the output sampled at the end of p2
-(less its value before the step) from the difference equation of the core's MIM devices as ngspice
-evaluates them at that corner. The step bench finds those devices in the netlist it simulates by
+from the difference equation of the core's MIM devices as ngspice evaluates them at that corner.
+The equation starts from the state of both integrators 16 cycles before the step and carries a
+constant offset charge on each, fitted to those 15 cycles, because with mismatch the offset is
+still settling when the step comes (see Design failures, "Offset settling counted as step
+error"). The step bench finds those devices in the netlist it simulates by
 the nets on their plates, because extraction renames them, and leaves out the dummy units. Only the
 drawn capacitors enter that reference, never wire loads or coupling. The model rows (attenuation at
 60 Hz, Q error, THD, agreement) and the logic's bench, reset test and flow are not built yet and
@@ -139,13 +148,16 @@ leave out, and without it the kit's flip-flops of the sequencer lose their state
 Design failures, "Sequencer flip-flops lost their state in the filter transient").
 
 The crossing runs, the switch-resistance sweep, the supply ramp with en high and the mismatch runs
-at tt are recorded in `doc/crossings.md`. Every block works at the five crossings. With mismatch, the
-step bench at tt gave up to 0.388 %FS on one sample of eight, over the 0.3% of the typical row,
-which stands in `signoff/pending`.
+at tt are recorded in `doc/crossings.md`. Every block works at the five crossings. With mismatch and
+the offset in the reference, the step bench at tt gave 0.0160 to 0.0214 %FS on seven samples of
+eight (run started 2026-12-24 16:26). On the eighth ngspice solved the sequencer's hold flip-flop
+into reset at cycle 116 (8.37 %FS), which stands in `signoff/pending` (see Design failures, "Hold
+flip-flop solved into reset in one mismatch sample").
 
-The filter's transient benches take a 2 ns print step. With 20 ns, ngspice crossed each clock edge
-in 2.5 ns steps and now and then solved every flip-flop of the sequencer into reset at ff_hot (see
-Design failures, "Spontaneous resets of the sequencer at ff_hot").
+The benches drive the clock from a PWL source that repeats from the middle of its high phase. A
+PULSE repeats from the start of its rise, and after 2^-7 s ngspice now and then lost the
+breakpoint at the end of the rise, crossed the edge in one step and solved the sequencer's
+flip-flops into reset (see Design failures, "Spontaneous resets of the sequencer at ff_hot").
 
 The whole CI, `.ci/run` on a clean clone with an empty HOME (started 2026-12-24 10:32, on the
 circuits and benches of this commit but for documents), took 28 min 37 s on 8 cores and 165 min of

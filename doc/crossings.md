@@ -219,6 +219,11 @@ review's estimate was about 175 cycles for node 2. Over that time the OTA input 
 headroom. These runs have a quiet input, so they do not show how wrong the filter's response is
 meanwhile.
 
+A rerun at tt with the PWL clock (`signoff sim crossings/colnotch.crossings.toml ramp_en_high
+--corner tt`, started 16:52) woke the same way (run high and hold low at the end of the ramp, run
+at 5.04 us, no hold) and took 3.7 cycles for the output common mode, 162 cycles for s1 and 265
+cycles for s2.
+
 At ff_hot the flip-flops happened to wake cleared. hold was asserted from early in the ramp, run
 rose on the second falling clock edge (11.72 us) and hold lasted 8 cycles, as after a normal
 enable, and every node was at its level on the first sample.
@@ -279,6 +284,39 @@ We did not confirm this by subtraction. A scratch rerun of sample 4's deck with 
 (its MIM values differ), so it cannot be subtracted from the sample. As one more draw with a
 quiet input it shows the same kind of drift: the output moves by 8.1 mV and o1 by 25 mV between
 cycle 30 and cycle 200.
+
+### Step, rerun with the offset in the reference
+
+The step post now starts the difference equation from both integrators' state 16 cycles before
+the step, with a constant offset charge on each integrator fitted to the 15 cycles before the step
+(README, "Results"). Run: `signoff sim signoff/colnotch.toml step --corner tt --samples 8 -j 3`,
+started 2026-12-24 16:26, with the PWL clock. The mismatch draws differ from the first run's,
+because the netlist changed in between.
+
+| Sample (seed) | Error (%FS) | At cycle | Settled output offset (mV) | Fit residual (uV) |
+|---|---|---|---|---|
+| nominal | 0.0158 | 185 | -0.01 | 0.5 |
+| 1 | 0.0167 | 195 | -4.53 | 0.4 |
+| 2 | 0.0160 | 169 | -2.03 | 5.5 |
+| 3 | 0.0161 | 0 | -6.37 | 1.4 |
+| 4 | 0.0182 | 161 | -0.26 | 3.2 |
+| 5 | 0.0183 | 190 | -2.24 | 1.1 |
+| 6 | 0.0214 | 171 | 1.37 | 1.9 |
+| 7 | **8.37** | 200 | 4.32 | 3.5 |
+| 8 | 0.0160 | 0 | -2.04 | 1.0 |
+
+Seven samples track within 0.022%, so the offset's settling was the whole of the earlier misses.
+Sample 7 is a different failure. Its hold_n flip-flop (a dfrtn) fell 63 ns after the rising clock
+edge of cycle 116, and the integrators were held for 8 cycles. A rerun of its deck to cycle 117
+with the flip-flop's nodes saved (ngspice on a copy of the run folder, 16:58 and 17:06) repeats it. In one
+3.5 ns step, in which p1 rose from 0.73 V to 1.78 V, the slave node went from 1.80 V to 0.19 V,
+the master from 1.80 V to 0.13 V and D from 1.80 V to 0.13 V together, while en stayed at 1.80 V
+and every clock edge was resolved in 9 or more steps. The supplies are ideal and p1 does not reach
+the sequencer, so no circuit path can flip the cell. ngspice's Newton solution landed in the
+other state of the bistable cell. The same deck with trtol 3, trtol 1, reltol 5e-4, reltol 3e-4 or
+gear integration (17:12 and 17:24) does not reset, at 1.5 to 2.6 times the CPU time (404 to 704 s
+against 267 s). None of these is adopted yet, because they would cost CI about as much again, and
+the failure stays on the pending list.
 
 ### Enable
 
@@ -346,14 +384,10 @@ stopped for 3.5 min while the scratch rerun used its core.
 
 ## Open points
 
-- Step error under mismatch. As measured today one sample in eight misses the specification's
-  0.3% at tt (sample 8, 0.388%), because the offset's settling after hold counts as tracking
-  error. The step rows carry no samples, so CI does not see it. The fix we would make is in the
-  step bench's post script, not the circuit: estimate each summing node's constant offset charge
-  from the 20 cycles between hold release and the step, and put it into the difference equation
-  of the reference. Moving the step until the offset has settled would take about 700 more
-  cycles, which CI cannot afford. Whether the offset's settling should count against the step
-  rows at all is for the specification to say.
+- Step error under mismatch. With the offset in the reference, seven of eight samples at tt track
+  within 0.022%. Sample 7 resets its hold flip-flop at cycle 116 in ngspice and misses with 8.37%.
+  Tighter solver settings avoid that reset at 1.5 to 2.6 times the CPU time, and the choice
+  between them, or a cheaper cure, is still open.
 - Supply ramp with en high. At tt and ss_cold the sequencer wakes past hold and the summing nodes
   need 2.1 to 2.4 ms to return. A power-on clear of the sequencer's flip-flops would make this
   case safe, at the cost of a supply detector. The plan keeps the rule that en must be low while

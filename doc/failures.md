@@ -93,13 +93,77 @@ en_meta, run and hold_n of every flip-flop fell together while en stayed at 1.98
 stopped for two cycles and the integrators were held for eight. Two 3000-cycle runs of the step
 bench's deck with the extracted core, a sine in place of the step, outside signoff (started
 2026-12-24 07:21) showed one reset with 0.3 V a side (cycle 1248) and five with 0.15 V a side
-(cycles 1042, 1082, 2018, 2244, 2681). At every one ngspice had reached the rising clock breakpoint
-with a 160 ns step and crossed the 5 ns edge in 2.5 ns steps, an eighth of the deck's 20 ns print
-step. The clock buffer's output went from 0 to 1.78 V in one step, and in the next every
-flip-flop's solution landed in its reset state. Cause: the simulator's step across the clock edge,
-with the kit cells' small internal capacitance, not the circuit. Fix: the transient benches of
-the filter take a 2 ns print step, so the steps after each breakpoint are 0.25 ns. The rerun of
-the 0.15 V deck to cycle 1100 (started 09:36) showed no reset, where the same deck with the 20 ns
-step repeated the resets at cycles 1042 and 1082, and both took the same time (2053 s and 2025 s).
-The sequence bench of 1000 cycles a corner saw no reset even with the 20 ns step, so it does not
-catch this failure yet.
+(cycles 1042, 1082, 2018, 2244, 2681). At each one ngspice crossed the 5 ns rising clock edge in
+one or two steps, where it normally takes about ten, and in the next step every flip-flop's
+solution landed in its reset state.
+
+The clock was a PULSE source, which repeats from the start of its rise. When a time point lands
+there, the source works out where it is in its period from `floor(t / period)` and asks for a
+breakpoint at the end of the rise. From 2^-7 s on (cycle 1000 at 128 kHz) ngspice's rounding of
+the time now and then puts that point at the end of the previous period instead, the breakpoint
+is not set, and the next step runs across the whole edge. In the 0.15 V run to cycle 1100 (started
+09:36), 26 rising edges after cycle 1000 were crossed in fewer than three steps and none before
+it but one at cycle 15, and the two resets came at two of them. The kit flip-flops usually survive
+such a step, so the resets looked rare and random. Cause: the clock source's breakpoints, not the
+circuit.
+
+The first fix was wrong. We took the 2.5 ns steps of one reset for an eighth of the 20 ns print
+step and moved the benches to a 2 ns print step, and the rerun to cycle 1100 happened to show no
+reset. Its waveform has 30 coarse rising edges after cycle 1000, as many as before. Runs of the
+sequencer and clock generator alone at ff_hot, 300 cycles with the clock started late (outside
+signoff, started 15:04 to 15:40), show the print step plays no part and the clock source does:
+
+| Clock | Clock starts | Print step, tmax | Coarse rising edges | First hold (cycles) | Holds after the first |
+|---|---|---|---|---|---|
+| PULSE | 0 | 20, 50, 100 or 200 ns, 1 us | 3 (identical time points) | 8.0 | 0 |
+| PULSE | 7.8 ms | 20 ns, 200 ns | 100 | 6.5 | 0 |
+| PULSE | 7.8 ms | 2 ns, 200 ns | 96 | 3.0 | 1 |
+| PULSE | 16 ms | 20 ns, 200 ns | 86 | 7.0 | 0 |
+| PULSE | 16 ms | 2 ns, 200 ns | 87 | 6.0 | 2 |
+| PULSE | 7.8 ms | 20 ns, 400 ns | 130 | 8.0 | 0 |
+| PULSE | 16 ms | 20 ns, 400 ns | 139 | 7.0 | 0 |
+| PULSE | 16 ms | 20 ns, 1 us | 139 | 8.0 | 0 |
+| PULSE | 16 ms | 20 ns, 2 us | 145 | 8.0 | 0 |
+| PWL, repeats in the high phase | 16 ms | 20 ns, 200 ns | 0 | 8.0 | 0 |
+| PWL, repeats in the high phase | 16 ms | 20 ns, 2.5 us | 0 | 8.0 | 0 |
+
+A first try of the late sequence bench with the PULSE clock and a 2.5 us step limit (`signoff sim
+signoff/colnotch.toml sequence`, started 15:22) caught the failure at two corners over 1000
+cycles: a first hold of 6 cycles at tt, and at ff_hot a second hold, a fall of run and two
+missed phases. 480 of the 1002 rising edges at tt were coarse.
+
+Fix: every clocked bench drives the clock from a PWL source that repeats from the middle of its
+high phase, so that the rounding can only touch a breakpoint where nothing moves, and its largest
+step (200 ns) stays shorter than the quarter period from there to the next edge. A test of the
+decks refuses a repeating PULSE whose edges are not resolved by the step limit alone. The
+sequence bench now starts its clock at 2^-6 s, where a 3000-cycle run's time is rounded most
+coarsely, and counts the clock edges crossed in fewer than three steps as a row of its own. The
+0.15 V sine deck with the PWL clock ran to cycle 2000 (outside signoff, started 15:40, 4492 s of
+CPU) with every rising edge taken in 19 steps or more and no hold after the first. The sequence
+bench (`signoff sim signoff/colnotch.toml sequence`, started 16:26) gave no coarse edge, a first
+hold of 8.0 cycles and no hold after it at all four corners.
+
+## Offset settling counted as step error
+
+Out of CI, the step bench at tt with 8 mismatch samples (`signoff sim signoff/colnotch.toml step
+--corner tt --samples 8`, started 2026-12-24 07:11) gave up to 0.388 %FS on one sample, over the
+0.3% of the typical row. Mismatch leaves each OTA an input offset and each switch pair unequal
+charge, which act as a constant charge on each summing node every cycle. The filter answers that
+with its own poles (an envelope time constant of about 143 cycles), so the offset was still
+settling when the step came 20 cycles after hold, and the post compared the output, less its
+value before the step, with a difference equation that started from rest and had no offset.
+Fix: the reference starts from both integrators' state 16 cycles before the step and carries a
+constant charge on each integrator, fitted to the 15 cycles before the step. The post fails if
+the fit leaves more than 1 mV, and prints the output offset that the fitted charge settles to.
+
+## Hold flip-flop solved into reset in one mismatch sample
+
+In the step bench at tt with mismatch sample 7 (`signoff sim signoff/colnotch.toml step --corner tt
+--samples 8`, started 2026-12-24 16:26), the hold_n flip-flop of the sequencer fell at cycle 116,
+63 ns after a rising clock edge that was resolved in fine steps. The integrators were held for 8
+cycles and the step error was 8.37%. In one 3.5 ns step, in which p1 rose by 1 V, the cell's
+master, slave and D nodes all went to the other state, while en stayed high. No circuit path
+reaches the cell from p1 with ideal supplies, so ngspice's Newton solution of the bistable cell
+jumped. trtol 3 or 1, reltol 5e-4 or 3e-4 and gear integration each avoid it in a rerun of that
+deck, at 1.5 to 2.6 times the CPU time. Not mended yet, because each of them would nearly double
+the time of CI, and listed in `signoff/pending`.
