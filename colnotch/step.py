@@ -113,11 +113,6 @@ def half_response(caps, inputs, start=(0.0, 0.0), drift=(0.0, 0.0), last_input=0
     return first, second
 
 
-def ideal_step(caps, inputs):
-    """Output o2 of one half circuit for the sampled input changes, from rest."""
-    return half_response(caps, inputs)[1]
-
-
 def response(caps, inputs, start=(0.0, 0.0), drift=(0.0, 0.0), last_input=0.0):
     """Differential (o1, outp - outn) for a differential input.
 

@@ -59,7 +59,7 @@ def resolved(found, numbers):
 
 def clocked():
     return sorted(deck for deck in BENCHES.glob("*.sp")
-                  if "vclk" in sources(deck) and sources(deck)["vclk"][0] == "pwl")
+                  if sources(deck).get("vclk", ("",))[0] == "pwl")
 
 
 def test_the_clocked_benches_are_found():
@@ -78,7 +78,8 @@ def test_no_source_repeats_from_an_edge(deck):
 
 @pytest.mark.parametrize("deck", clocked(), ids=lambda deck: deck.stem)
 def test_the_clock_repeats_from_a_flat_point(deck):
-    kind, numbers, keywords = sources(deck)["vclk"]
+    found = sources(deck)
+    kind, numbers, keywords = found["vclk"]
     assert kind == "pwl" and "r" in keywords
     times, levels = numbers[0::2], numbers[1::2]
     start = times.index(keywords["r"])
@@ -87,7 +88,7 @@ def test_the_clock_repeats_from_a_flat_point(deck):
     assert levels[0] == levels[-1] or levels[-1] == levels[start]
     # ngspice sets the next breakpoint only at the step after the repeat point, so that step must
     # not reach the next edge
-    assert largest_step(sources(deck)) < times[start + 1] - times[start]
+    assert largest_step(found) < times[start + 1] - times[start]
 
 
 def test_a_repeating_pulse_is_refused(tmp_path):

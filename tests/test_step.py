@@ -119,7 +119,7 @@ def test_a_drift_that_starts_with_the_step_is_counted():
 
 
 def test_the_settled_offset_follows_from_the_first_drift():
-    assert step.settled_offset(CAPS, (6e-5, 0.0)) == pytest.approx(-1e-3 * -246 / 6 * 6e-2, rel=1e-9)
+    assert step.settled_offset(CAPS, (6e-5, 0.0)) == pytest.approx(246 / 6 * 6e-5, rel=1e-9)
 
 
 def test_a_first_stage_that_does_not_follow_the_filter_fails():
