@@ -159,8 +159,8 @@ PULSE repeats from the start of its rise, and after 2^-7 s ngspice now and then 
 breakpoint at the end of the rise, crossed the edge in one step and solved the sequencer's
 flip-flops into reset (see Design failures, "Spontaneous resets of the sequencer at ff_hot").
 
-The whole CI, `.ci/run` on a clean clone with an empty HOME (started 2026-12-24 17:37, on every
-file of this commit but this paragraph), took 28 min 36 s on 8 cores and 166 min of CPU. Its
+The whole CI, `.ci/run` on a clean clone with an empty HOME (started 2026-12-24 18:11, on every
+file of this commit but this paragraph), took 28 min 39 s on 8 cores and 162 min of CPU. Its
 `signoff run` ended SIGNOFF OPEN on colnotch, every miss being on the pending list, and SIGNOFF PASS
 on the core. Its step runs gave at most 0.0193 %FS (0.0158 at tt), and its sequence runs a first
 hold of 8.0 cycles, no hold after it, no fall of run and no coarse clock edge at any corner.
