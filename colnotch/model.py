@@ -1,0 +1,341 @@
+"""Real-number model of colnotch: parameters from this run's simulations, runs in Icarus, figures."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from colnotch import calc, capbench, runfiles
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = (ROOT / "model" / "colnotch_model.sv", ROOT / "model" / "model_bench.sv")
+CLOCK = calc.CLOCK
+ROLES = calc.ROLES
+SIDES = calc.SIDES
+
+# OTA sweeps
+# The table must cover every output the model reaches: out1 and out2 stay within 0.6 V
+# differential on the 1.2 V step and the full-scale sine.
+SWEEP_V = 0.8
+SWEEP_STEP_V = 0.02
+SERVO_GAIN = 500
+OTA_DECK = "ota.sp"
+OTA_LOG = "ota.log"
+OTA_FILE = "ota.dat"
+OTAS = ("ota1", "ota2")
+# A gain this large leaves the OTA's input voltage below 1e-30 V: the infinite-gain reference.
+INFINITE_GAIN = 1e30
+
+# Runs
+# The poles' time constant is 143 cycles, so 2500 cycles leave 2e-8 of a sine's start, and
+# three periods of 60 Hz are the shortest coherent record at 128 kHz.
+HOLD_CYCLES = 8
+SETTLE_CYCLES = 2500
+NOTCH_CYCLES = 6400
+REFERENCE_CYCLES = 1280
+AMPLITUDE_V = 0.6
+NOTCH_HZ = 60.0
+REFERENCE_HZ = 1000.0
+# The small step enters once hold has opened, so the offset's own settling, which has the same
+# poles, is part of the fitted response.
+Q_STEP_V = 1e-3
+Q_STEP_CYCLE = HOLD_CYCLES + 2
+Q_FIT = (3, 600)
+
+
+class ModelError(runfiles.RunError):
+    pass
+
+
+# OTA gain against output voltage
+
+def ota_deck(header, netlist, vdd):
+    """Both OTAs with their bias, each held by servos at a swept differential output.
+
+    A differential servo sets the input that gives the target output, and a common-mode servo
+    sets cmc so that the outputs sit at vcm, as the CMFB does in the filter.
+    """
+    lines = ["colnotch OTA gain against differential output voltage",
+             f".include {header}",
+             f".include {netlist}",
+             "",
+             f"vsup vdd 0 {vdd}",
+             "vgnd vss 0 0",
+             "ibias vdd ibias 10u",
+             f"ven en 0 {vdd}",
+             f"vvcm vcm 0 {vdd / 2}",
+             "xbias vdd vss ibias en vbp vbpc vbnc vbn vcmi colnotch_bias",
+             "vtarget target 0 0"]
+    for ota in OTAS:
+        error = f"{SERVO_GAIN}*(v(target) - v(outp_{ota}) + v(outn_{ota}))"
+        lines += ["",
+                  f"x{ota} vdd vss inp_{ota} inn_{ota} outp_{ota} outn_{ota} cmc_{ota} "
+                  "vbp vbpc vbnc vbn colnotch_ota",
+                  f"bin_p_{ota} inp_{ota} 0 v = v(vcmi) + 0.5*{error}",
+                  f"bin_n_{ota} inn_{ota} 0 v = v(vcmi) - 0.5*{error}",
+                  f"bcm_{ota} cmc_{ota} 0 v = v(vbn) + 10*((v(outp_{ota}) + v(outn_{ota}))/2 - v(vcm))"]
+    vectors = " ".join(f"v(outp_{ota})-v(outn_{ota}) v(inp_{ota})-v(inn_{ota})" for ota in OTAS)
+    lines += ["",
+              f".dc vtarget {-SWEEP_V} {SWEEP_V} {SWEEP_STEP_V}",
+              ".control",
+              "set num_threads=1",
+              "set numdgt=15",
+              "run",
+              f"wrdata {OTA_FILE} {vectors}",
+              "quit",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def read_sweep(path, count=len(OTAS)):
+    """{ota: (output, input)} from the sweep's wrdata file, outputs rising."""
+    table = np.loadtxt(path, ndmin=2) if Path(path).is_file() else None
+    if table is None or table.shape[1] != 4 * count or table.shape[0] < 3:
+        raise ModelError(f"{path} is missing or does not hold {count} OTAs' sweeps")
+    curves = {}
+    for index, ota in enumerate(OTAS[:count]):
+        output, applied = table[:, 4 * index + 1], table[:, 4 * index + 3]
+        if not (np.all(np.isfinite(output)) and np.all(np.isfinite(applied))):
+            raise ModelError(f"{path}: the sweep of {ota} holds a value that is not finite")
+        curves[ota] = (output, applied)
+    return curves
+
+
+def gain_table(output, applied):
+    """(offset, outputs, gains): vid = offset + vout / gain(vout).
+
+    The offset is the input at zero output. The gain is the chord from there, and at zero output
+    the slope, so that the model's small signal at the output common mode sees the small-signal
+    gain.
+    """
+    output, applied = np.asarray(output, float), np.asarray(applied, float)
+    if np.any(np.diff(output) <= 0) or np.any(np.diff(applied) <= 0):
+        raise ModelError("the OTA's output does not rise with its input over the sweep, "
+                         "so the servo lost it")
+    offset = float(np.interp(0.0, output, applied))
+    moved = applied - offset
+    gains = np.empty_like(output)
+    away = np.abs(output) > 1e-9
+    gains[away] = output[away] / moved[away]
+    centre = int(np.argmin(np.abs(output)))
+    low, high = max(centre - 1, 0), min(centre + 1, len(output) - 1)
+    slope = (output[high] - output[low]) / (applied[high] - applied[low])
+    gains[~away] = slope
+    if np.any(gains <= 0):
+        raise ModelError("the OTA's gain is not positive over the sweep")
+    return offset, output, gains
+
+
+def ota_tables(folder, header, netlist, vdd):
+    runfiles.simulate(folder, OTA_DECK, ota_deck(header, netlist, vdd), OTA_LOG, (OTA_FILE,))
+    curves = read_sweep(Path(folder) / OTA_FILE)
+    outputs = curves[OTAS[0]][0]
+    if outputs[0] > -0.99 * SWEEP_V or outputs[-1] < 0.99 * SWEEP_V:
+        raise ModelError(f"the servo held the OTA's output only from {outputs[0]:.3f} to {outputs[-1]:.3f} V")
+    return [gain_table(*curves[ota]) for ota in OTAS]
+
+
+def small_signal_gain(table):
+    offset, outputs, gains = table
+    return float(np.interp(0.0, outputs, gains))
+
+
+# Parameter file
+
+def parameter_text(vcm, values, loads, tables):
+    """The model's parameter file: capacitances and node loads in F, OTA offsets and gain tables."""
+    lines = [f"vcm {vcm:.17e}"]
+    for role in ROLES:
+        for side in SIDES:
+            lines.append(f"{role}_{side} {values[side][role]:.17e}")
+    for node in ("s1p", "s1n", "s2p", "s2n"):
+        lines.append(f"load_{node} {loads[node]:.17e}")
+    for index, (offset, outputs, gains) in enumerate(tables, start=1):
+        lines += [f"ota{index}_offset {offset:.17e}", f"ota{index}_points {len(outputs)}"]
+        lines += [f"ota{index} {output:.17e} {gain:.17e}" for output, gain in zip(outputs, gains)]
+    lines.append("end 0")
+    return "\n".join(lines) + "\n"
+
+
+def ideal_tables(tables):
+    """The same tables with no offset and a gain so large that the OTA's input stays at zero."""
+    return [(0.0, outputs, np.full_like(gains, INFINITE_GAIN)) for _, outputs, gains in tables]
+
+
+# Icarus
+
+def build(folder, iverilog="iverilog"):
+    target = Path(folder) / "model.vvp"
+    result = subprocess.run([iverilog, "-g2012", "-o", str(target), *map(str, SOURCES)],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0 or not target.is_file():
+        raise ModelError(f"iverilog failed: {result.stdout.strip()[-2000:]}")
+    return target
+
+
+def simulate(program, folder, parameters, inputs, name, hold=HOLD_CYCLES, vvp="vvp"):
+    """(out, out1) at the end of every p2 for inputs of shape (cycles, 2)."""
+    folder = Path(folder)
+    source, sink = folder / f"{name}.in", folder / f"{name}.out"
+    np.savetxt(source, np.asarray(inputs, float), fmt="%.17e")
+    sink.unlink(missing_ok=True)
+    result = subprocess.run([vvp, "-n", str(program), f"+model_parameters={parameters}",
+                             f"+input={source}", f"+output={sink}", f"+hold={hold}"],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout.upper() or "ERROR" in result.stdout.upper():
+        raise ModelError(f"the model's run {name} failed: {result.stdout.strip()[-2000:]}")
+    table = np.loadtxt(sink, ndmin=2) if sink.is_file() else np.empty((0, 0))
+    if table.shape != (len(inputs), 2) or not np.all(np.isfinite(table)):
+        raise ModelError(f"the model's run {name} wrote {table.shape} values for {len(inputs)} cycles")
+    return table[:, 0], table[:, 1]
+
+
+# Stimuli, two samples a cycle: at the end of p1 and at the end of p2
+
+def sine(frequency, amplitude, cycles):
+    times = (np.arange(cycles)[:, None] + np.array([0.5, 1.0])) / CLOCK
+    return amplitude * np.sin(2 * math.pi * frequency * times)
+
+
+def step(level, before, cycles):
+    inputs = np.zeros((cycles, 2))
+    inputs[before:] = level
+    return inputs
+
+
+# Measurements
+
+def tone(samples, frequency, clock=CLOCK):
+    """Complex amplitude of a coherent tone, which must fit a whole number of periods."""
+    samples = np.asarray(samples, float)
+    periods = frequency * len(samples) / clock
+    if len(samples) < 2 or abs(periods - round(periods)) > 1e-9 or round(periods) < 1:
+        raise ModelError(f"{len(samples)} samples hold {periods:.6g} periods of {frequency} Hz, "
+                         "not a whole number")
+    n = np.arange(len(samples))
+    return 2 * np.sum(samples * np.exp(-2j * math.pi * round(periods) * n / len(samples))) / len(samples)
+
+
+def gain(inputs, outputs, frequency):
+    return abs(tone(outputs, frequency)) / abs(tone(inputs, frequency))
+
+
+def attenuation_db(notch_in, notch_out, reference_in, reference_out,
+                   notch=NOTCH_HZ, reference=REFERENCE_HZ):
+    """Gain at the reference frequency over the gain at the notch, in dB."""
+    return 20 * math.log10(gain(reference_in, reference_out, reference)
+                           / gain(notch_in, notch_out, notch))
+
+
+def thd_dbc(samples, frequency, clock=CLOCK):
+    """Every harmonic up to the Nyquist frequency against the fundamental, in dBc."""
+    samples = np.asarray(samples, float)
+    spectrum = np.fft.rfft(samples) / len(samples)
+    periods = frequency * len(samples) / clock
+    if abs(periods - round(periods)) > 1e-9 or round(periods) < 1:
+        raise ModelError(f"{len(samples)} samples hold {periods:.6g} periods of {frequency} Hz")
+    fundamental = int(round(periods))
+    bins = np.arange(2 * fundamental, len(spectrum), fundamental)
+    if len(bins) == 0:
+        raise ModelError("the record holds no harmonic below the Nyquist frequency")
+    # one-sided amplitudes, except the Nyquist bin, which has no mirror
+    power = 4 * np.abs(spectrum[bins]) ** 2
+    if len(samples) % 2 == 0 and bins[-1] == len(samples) // 2:
+        power[-1] /= 4
+    return 10 * math.log10(power.sum() / (4 * abs(spectrum[fundamental]) ** 2))
+
+
+def fit_poles(response, start, stop):
+    """z-plane poles of y(n) = a1 y(n-1) + a2 y(n-2) + c fitted to a step's response.
+
+    Returns (poles, largest residual against the response's largest value).
+    """
+    y = np.asarray(response, float)
+    if stop > len(y) or start < 2:
+        raise ModelError(f"the response holds {len(y)} samples, not enough to fit {start} to {stop}")
+    rows = np.arange(start, stop)
+    basis = np.column_stack([y[rows - 1], y[rows - 2], np.ones(len(rows))])
+    coefficients = np.linalg.lstsq(basis, y[rows], rcond=None)[0]
+    residual = np.max(np.abs(basis @ coefficients - y[rows]))
+    a1, a2 = coefficients[:2]
+    scale = np.max(np.abs(y[rows]))
+    if scale == 0:
+        raise ModelError("the step left no response to fit")
+    return np.roots([1.0, -a1, -a2]), residual / scale
+
+
+def pole_q(response, start, stop):
+    poles, residual = fit_poles(response, start, stop)
+    if residual > 1e-6:
+        raise ModelError(f"the step response departs {residual:.3g} from a two-pole fit")
+    frequency, q = calc.pole_frequency_q(poles)
+    return frequency, q
+
+
+# Figures
+
+def figures(program, folder, parameters, ideal):
+    """Every figure of the model at one set of parameters, as (name, value, format)."""
+    notch_input = sine(NOTCH_HZ, AMPLITUDE_V, SETTLE_CYCLES + NOTCH_CYCLES)
+    notch = simulate(program, folder, parameters, notch_input, "notch")[0][SETTLE_CYCLES:]
+    reference_input = sine(REFERENCE_HZ, AMPLITUDE_V, SETTLE_CYCLES + REFERENCE_CYCLES)
+    reference = simulate(program, folder, parameters, reference_input, "reference")[0][SETTLE_CYCLES:]
+    notch_input, reference_input = notch_input[SETTLE_CYCLES:, 1], reference_input[SETTLE_CYCLES:, 1]
+
+    small = step(Q_STEP_V, Q_STEP_CYCLE, Q_STEP_CYCLE + Q_FIT[1] + 1)
+    window = (Q_STEP_CYCLE + Q_FIT[0], Q_STEP_CYCLE + Q_FIT[1])
+    frequency, q = pole_q(simulate(program, folder, parameters, small, "small_step")[0], *window)
+    _, ideal_q = pole_q(simulate(program, folder, ideal, small, "ideal_step")[0], *window)
+
+    # The notch record holds whole periods of 60 Hz, so its mean is the output offset.
+    return [("gain_1khz", gain(reference_input, reference, REFERENCE_HZ), ".6f"),
+            ("output_offset_mv", 1e3 * notch.mean(), "+.4f"),
+            ("pole_frequency_hz", frequency, ".4f"),
+            ("pole_q", q, ".6f"),
+            ("pole_q_infinite_gain", ideal_q, ".6f"),
+            ("q_change_pct", 100 * (q / ideal_q - 1), "+.5f"),
+            ("q_error_pct", 100 * abs(q / ideal_q - 1), ".5f"),
+            ("thd_1khz_dbc", thd_dbc(reference, REFERENCE_HZ), ".2f"),
+            ("attenuation_60hz_db", attenuation_db(notch_input, notch, reference_input, reference),
+             ".3f")]
+
+
+def parameters(folder, header, netlist, vdd):
+    """(parameter file, infinite-gain file, OTA tables, branch values, node loads) of this run."""
+    folder = Path(folder)
+    tables = ota_tables(folder, header, netlist, vdd)
+    matrix, loads = capbench.measure(folder, header, netlist, vdd)
+    values, _ = capbench.branch_values(matrix)
+    for side in SIDES:
+        missing = [role for role in ROLES if values[side].get(role, 0) <= 0]
+        if missing:
+            raise ModelError(f"no positive charge measured for {', '.join(missing)} on side {side}")
+    actual, ideal = folder / "model.par", folder / "ideal.par"
+    actual.write_text(parameter_text(vdd / 2, values, loads, tables))
+    ideal.write_text(parameter_text(vdd / 2, values, loads, ideal_tables(tables)))
+    return actual, ideal, tables, values, loads
+
+
+def main():
+    folder, header, netlist, vdd = runfiles.signoff_environment()
+    header, netlist = header.resolve(), netlist.resolve()
+    actual, ideal, tables, values, loads = parameters(folder, header, netlist, vdd)
+    program = build(folder)
+    for index, table in enumerate(tables, start=1):
+        print(f"ota{index}_offset_mv = {1e3 * table[0]:+.4f}")
+        print(f"ota{index}_gain_db = {20 * math.log10(small_signal_gain(table)):.3f}")
+    kz = calc.loop_coefficients(values["p"]).kz
+    print(f"kz_p = {kz:.6e}")
+    for name, value, form in figures(program, folder, actual, ideal):
+        print(f"{name} = {value:{form}}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except runfiles.RunError as error:
+        sys.exit(f"model: {error}")
