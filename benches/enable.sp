@@ -42,7 +42,7 @@ cadcp outp 0 2p
 cadcn outn 0 2p
 
 .save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(vcm)
-.tran 2n {tend} 0 50n
+.tran 2n {tend} 0 200n
 
 .meas tran period_s param='period'
 .meas tran enable1_s param='ton1'

@@ -276,6 +276,22 @@ def pole_q(response, start, stop):
     return frequency, q
 
 
+def frequency_response(program, folder, parameters, frequencies, settle=SETTLE_CYCLES,
+                       length=5000, level=1e-3):
+    """Small-signal gain of the model at the frequencies, from its response to one impulse.
+
+    The impulse enters once the offset has settled, and the response is taken against the level
+    before it, so the model is linearised at its own operating point.
+    """
+    inputs = np.zeros((settle + length, 2))
+    inputs[settle] = level
+    output = simulate(program, folder, parameters, inputs, "impulse")[0]
+    response = (output[settle:] - output[settle - 1]) / level
+    n = np.arange(length)
+    return np.array([np.sum(response * np.exp(-2j * math.pi * f * n / CLOCK))
+                     for f in np.atleast_1d(frequencies)])
+
+
 # Figures
 
 def figures(program, folder, parameters, ideal):
