@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_SPICE := build/seq/colnotch_seq.spice
 export TMPDIR := /tmp
 
-.PHONY: all build seq layout render generated clkgen crossings mismatch test pytest signoff pending clean
+.PHONY: all build seq layout render generated clkgen flow crossings mismatch test pytest signoff pending clean
 
 # build, then the step bench at tt
 all: build
@@ -40,6 +40,10 @@ generated:
 # phase timing of the clock generator at every corner (non-overlap, delay, edges, run gating)
 clkgen:
 	signoff sim signoff/colnotch.toml clkgen
+
+# the sequencer through the stock OpenROAD flow: violations and slack at its slow and fast corners
+flow:
+	signoff sim signoff/colnotch.toml flow
 
 # once outside CI: every bench at the crossings of the supply, temperature and process ranges,
 # the switch-resistance sweep at ss_cold and the supply ramp with en high (about 55 min on 3 cores)

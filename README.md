@@ -139,8 +139,17 @@ still settling when the step comes (see Design failures, "Offset settling counte
 error"). The step bench finds those devices in the netlist it simulates by
 the nets on their plates, because extraction renames them, and leaves out the dummy units. Only the
 drawn capacitors enter that reference, never wire loads or coupling. The model rows (attenuation at
-60 Hz, Q error, THD, agreement) and the logic's bench, reset test and flow are not built yet and
+60 Hz, Q error, THD, agreement) and the logic's bench and reset test are not built yet and
 stand in `signoff/pending`.
+
+The sequencer goes through the stock OpenROAD flow (sky130hd) with `make flow`, which runs the flow
+bench in its run folder. The flow repairs at the ss 100 C 1.60 V and ff -40 C 1.95 V Liberty
+corners, and the bench then times the routed block at each corner on its own, on the flow's
+extraction, with the 5% derate of `flow/constraint.sdc`. Run E gave no routing, antenna or KLayout
+DRC violation and a worst slack of 0.709 ns at the slow corner and 0.163 ns at the fast one, both
+hold (flip-flop to flip-flop). It took 1 min 12 s and 84 s of CPU on two cores.
+
+- E: `signoff sim signoff/colnotch.toml flow`, started 2026-12-24 20:12.
 
 Every simulation carries 20 fF from each node to ground (ngspice's cshunt) with chgtol 1e-16 and
 the KLU solver, set once in `signoff/colnotch.toml`. The floor stands for wiring that the schematics
@@ -168,8 +177,9 @@ hold of 8.0 cycles, no hold after it, no fall of run and no coarse clock edge at
 ## Set-up
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang built in),
-Magic, Netgen and KLayout, Python 3 with numpy, pytest and the klayout module, and `signoff`, the
-sign-off command installed on this machine. The project's sign-off is `signoff run` on each
+Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with
+numpy, pytest and the klayout module, and `signoff`, the sign-off command installed on this
+machine. The project's sign-off is `signoff run` on each
 configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that every miss is on the pending list.
 
@@ -178,6 +188,7 @@ means that every miss is on the pending list.
     make layout     # draws the core into build/layout/colnotch_core.gds
     make render     # redraws doc/core_layout.png from the layout
     make clkgen     # the clock generator's bench at every corner
+    make flow       # the sequencer through the stock OpenROAD flow, with its violations and slack
     make crossings  # every block's bench at the crossings of the ranges, once outside CI
     make mismatch   # step, enable and loop at tt with 8 mismatch samples, once outside CI
 
