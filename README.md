@@ -139,8 +139,24 @@ still settling when the step comes (see Design failures, "Offset settling counte
 error"). The step bench finds those devices in the netlist it simulates by
 the nets on their plates, because extraction renames them, and leaves out the dummy units. Only the
 drawn capacitors enter that reference, never wire loads or coupling. The model rows (attenuation at
-60 Hz, Q error, THD, agreement) and the logic's bench, reset test and flow are not built yet and
-stand in `signoff/pending`.
+60 Hz, Q error, THD, agreement) and the sequencer's flow are not built yet and stand in
+`signoff/pending`.
+
+The sequencer's RTL is checked in Icarus by `model/logic_bench.sv`, in which it drives run and hold
+of the real-number model (the logic bench, `python3 -m colnotch.logic`). The model is given ideal
+OTAs and the drawn capacitors at nominal cap, so no corner enters. After every clock and en edge
+the bench compares run, hold and hold_n with a count of the falling clock edges since en rose. Run
+must rise on the second edge and hold must open on the tenth, 8 cycles of run later, and en low must
+clear both and the model before the next edge. Seven enables are run, with en rising and falling
+1 ps from clock edges, dropped during hold and during run, and pulsed between two edges. While hold
+is asserted the model's outputs must sit exactly at vcm. Once hold opens, outp - outn at the end of
+every p2 must be within 1 nV of the ideal difference equations, for a 0.6 V step that comes 5
+cycles later. The reset test holds en low from time zero with the clock running, and counts the
+outputs (run, hold, hold_n and the model's three) that are unknown or not finite from the first
+falling edge on. We start at that edge because in simulation en low from time zero has no edge to
+start the asynchronous clear. The bench gave no failure and no unknown output over 1544 checks and
+640 compared outputs. Its fault, the hold counter compared with 6 (`tests/faults/seq_hold_count.patch`),
+gives 18 failures.
 
 Every simulation carries 20 fF from each node to ground (ngspice's cshunt) with chgtol 1e-16 and
 the KLU solver, set once in `signoff/colnotch.toml`. The floor stands for wiring that the schematics
@@ -168,7 +184,7 @@ hold of 8.0 cycles, no hold after it, no fall of run and no coarse clock edge at
 ## Set-up
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang built in),
-Magic, Netgen and KLayout, Python 3 with numpy, pytest and the klayout module, and `signoff`, the
+Magic, Netgen, KLayout, Icarus Verilog, Python 3 with numpy, pytest and the klayout module, and `signoff`, the
 sign-off command installed on this machine. The project's sign-off is `signoff run` on each
 configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that every miss is on the pending list.
