@@ -32,7 +32,7 @@ C8 p2d_n 0 1.15p
 
 * The 0.1 ns step limit keeps the edges resolved at a loose reltol too.
 .save v(p1) v(p1_n) v(p1d) v(p1d_n) v(p2) v(p2_n) v(p2d) v(p2d_n) i(Vdd)
-.tran 0.1n {tstop}
+.tran 0.1n {tstop} 0 0.5n
 
 * A true phase counts as on above 10% of vdd, a complement below 90%.
 
