@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_SPICE := build/seq/colnotch_seq.spice
 export TMPDIR := /tmp
 
-.PHONY: all build seq layout render generated clkgen flow crossings mismatch test pytest signoff pending clean
+.PHONY: all build seq layout render generated clkgen model plots flow crossings mismatch test pytest signoff pending clean
 
 # build, then the step bench at tt
 all: build
@@ -45,6 +45,14 @@ clkgen:
 flow:
 	signoff sim signoff/colnotch.toml flow
 
+# the real-number model at tt: OTA sweeps, the extracted core's capacitances, then its figures in Icarus
+model: build
+	signoff sim signoff/colnotch.toml model --corner tt --samples 0
+
+# the datasheet's response and step plots, from the folders of the last signoff run
+plots:
+	$(PYTHON) doc/plots.py
+
 # once outside CI: every bench at the crossings of the supply, temperature and process ranges,
 # the switch-resistance sweep at ss_cold and the supply ramp with en high (about 55 min on 3 cores)
 crossings: build
@@ -57,9 +65,16 @@ mismatch: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole; SIGNOFF OPEN passes only while each miss is listed in signoff/pending
+# every configuration, whole and side by side, each log printed once all have ended; SIGNOFF OPEN
+# passes only while each miss is listed in signoff/pending
 signoff: build
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

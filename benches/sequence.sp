@@ -1,15 +1,19 @@
 colnotch sequencer and clock generator late in a long run
-* vdd ramps with en low and the clock stopped, the clock starts at 2^-6 s (15.6 ms) and en rises
-* 20 us later and stays high for 1000 cycles. The post script counts the holds after the first,
-* the falls of run, the missed p1 pulses and the clock edges that ngspice crossed in fewer than
-* three steps, all of which must be zero, and times the first hold. The cycles lie where those of
-* a 3000-cycle run do, since ngspice's rounding of time grows with it.
+* vdd ramps with en low and the clock stopped, the clock starts at 2^-6 s (15.625 ms) in window 0
+* and 4 ms (512 cycles) later in window 1, and en rises 20 us after the clock and stays high for
+* 250 cycles. The post script counts the holds after the first, the falls of run, the missed p1
+* pulses and the clock edges that ngspice crossed in fewer than three steps, all of which must be
+* zero, and times the first hold. The windows lie where the cycles of a 3000-cycle run do, since
+* ngspice's rounding of time grows with it, and they run side by side.
 
 .param vdd=1.8
+.param window=0
 .param period=7.8125u
-.param tclk=15.625m
+.param cycles=250
+* The post reads the clock's start from the log, where ngspice prints six digits, so the
+* windows start on round times.
+.param tclk={15.625m+window*4m}
 .param ton={tclk + 20u}
-.param cycles=1000
 .param tend={ton + cycles*period}
 
 .include ../ip/colnotch_clkgen.spice

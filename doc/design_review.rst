@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation, again for two
 cases found by a second reading of the plan (S1, S2), and once more after the first whole circuit
-had run, from its netlists, benches and runs (F1 to F6). Each row keeps the failing case, how much it
+had run, from its netlists, benches and runs (F1 to F7), and after the real-number model and its
+benches were built (M1, M2). Each row keeps the failing case, how much it
 matters, what was changed, and the run or test that covers it. Severity is *blocks* where a row of the
 specification would fail, and *margin* where only margin is lost.
 
@@ -164,3 +165,26 @@ specification would fail, and *margin* where only margin is lost.
        starts with the step is) and the rerun of the mismatch samples (Crossings, "Mismatch"),
        where seven samples track within 0.022%. The eighth (sample 7) misses because ngspice
        solved its hold flip-flop into reset at cycle 116, which stays open in the pending list.
+   * - M1
+     - The plan's model carries the OTAs' input offsets from their DC sweeps, but no charge
+       injection, so the untrimmed output offset that the datasheet must give would come out too
+       small. Over 8 mismatch samples at tt the model gives -1.78 mV to +1.89 mV, while the
+       transistors settle to -6.37 mV to +4.32 mV.
+     - margin
+     - The datasheet gives both figures and names their sources. The model is left without charge
+       injection, because it depends on the switches' edges, which the model does not carry.
+     - Model bench (``output_offset_mv`` of every sample) and the step bench's fitted
+       ``offset_settled_mv`` under mismatch (Crossings, "Mismatch").
+   * - M2
+     - The plan's CI budget of 30 minutes on 8 cores does not hold once the model benches are in:
+       the agreement bench repeats the step transient at every corner, and signoff starts the
+       project's own rows last, so the 15-minute sequence runs began at minute 17 and the whole
+       run took 39 minutes and 229 minutes of CPU.
+     - blocks
+     - The sequence bench runs two late windows of 250 cycles side by side, the enable and clock
+       generator benches take longer steps where their figures do not move, and both
+       configurations run side by side (see the design failures, "Sign-off run of 39 minutes with
+       the model benches").
+     - The clean-clone CI run that the README names, with its wall and CPU time; the PULSE-clock
+       run of the two windows, which still finds over 100 coarse edges in each.
+

@@ -51,6 +51,7 @@ outputs so that the passband is not inverted.
 | colnotch_clkgen | `ip/colnotch_clkgen.spice` | non-overlapping phases from cross-coupled NOR gates, delayed phases for bottom-plate switching |
 | colnotch_core | `ip/colnotch_core.spice` | both capacitor arrays, one instance a unit, and every switch (generated) |
 | colnotch_seq | `rtl/colnotch_seq.sv` | synchronises en, starts the clocks, holds the integrators for 8 cycles |
+| colnotch_model | `model/colnotch_model.sv` | real-number model of the filter, for the model rows and the logic bench |
 
 The capacitor table `ip/colnotch_captable.csv` is written by the calculator (`python3 -m
 colnotch.calc`), and the core netlist is typed out from it by `python3 -m colnotch.corenet`. Both
@@ -76,38 +77,69 @@ wiring.
 
 ## Results
 
-Every filter figure below is from ngspice through `signoff`, with the core drawn and extracted
-(capacitance only) and the other blocks as schematics with estimated wire loads for the runs
-between them. The runs are named by their command and start time (UTC). No figure comes from the
-real-number model yet.
+Every figure below is from one `signoff run signoff/colnotch.toml` on a clean clone of the tree,
+started 2026-12-24 20:36 UTC (run A, SIGNOFF PASS), unless its row names another run. Filter
+benches simulate the core drawn and extracted (capacitance only) and the other blocks as
+schematics with estimated wire loads between them. Model rows come from the real-number model
+with each corner's OTA curves and each branch's capacitance from the extracted core. The
+datasheet, `doc/datasheet.md`, gives every row with its limit and source.
 
-| Figure | Limit of the specification | tt | ss_cold | ss_hot | ff_hot | Core | Run |
-|---|---|---|---|---|---|---|---|
-| step error (% of 1.2 V) | 0.3 at tt, 0.5 at every corner | 0.0158 | 0.0160 | 0.0193 | 0.0188 | extracted | C |
-| power (mW) | 0.6 at tt | 0.186 | 0.162 | 0.166 | 0.212 | extracted | C |
-| out1 peak on the step (V differential) | | 0.556 | 0.558 | 0.559 | 0.557 | extracted | C |
-| out2 peak on the step (V differential) | | 0.600 | 0.600 | 0.600 | 0.601 | extracted | C |
-| phase margin OTA1 / OTA2 (deg) | 60 | 88.5 / 90.7 | 92.0 / 92.2 | 89.7 / 91.1 | 87.9 / 90.2 | extracted | A |
-| phase margin CMFB1 / CMFB2 (deg) | 60 | 87.0 / 90.2 | 96.5 / 91.1 | 90.6 / 90.8 | 85.4 / 89.5 | extracted | A |
-| OTA DC gain at the output CM (dB) | | 72.7 / 72.7 | 73.2 / 73.2 | 73.0 / 73.0 | 71.7 / 71.7 | extracted | A |
-| output CM settling after enable (cycles) | 20 | 1.43 | 2.43 | 2.43 | 0.43 | extracted | C |
-| output CM offset from vcm at the end (mV) | | 0.25 | 0.16 | 0.93 | 1.09 | extracted | C |
-| dynamic range, 20 Hz to 10 kHz (dB), estimate | 60 | 71.9 | 72.7 | 71.5 | 71.4 | not used | B |
-| clock non-overlap (ns), the project's row | 10 | 31.4 | 62.7 | 58.8 | 19.8 | not used | B |
-| delay of p1d/p2d (ns), the project's row | 5 | 18.2 | 35.6 | 33.6 | 11.3 | not used | B |
-| first hold after en (cycles), the project's row | 7.5 to 8.5 | 8.000 | 8.001 | 8.001 | 8.000 | not used | D |
-| holds after the first, falls of run, missed p1, coarse clock edges, over 1000 cycles | 0 each | 0 | 0 | 0 | 0 | not used | D |
+| Figure | Limit of the specification | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| attenuation at 60.0 Hz against 1 kHz (dB), nominal | 46 | 74.24 | 75.85 | 75.57 | 74.42 | model |
+| attenuation at 60.0 Hz, worst of 8 mismatch samples (dB) | 46 | 72.32 | 74.44 | 74.18 | 73.34 | model |
+| pole Q against infinite gain (%) | 0.1 | 0.0265 | 0.0251 | 0.0257 | 0.0297 | model |
+| THD at 1 kHz, 1.2 Vpp differential (dBc) | -60 | -125.4 | -124.5 | -114.2 | -126.4 | model |
+| model step against the transistors' (% of 1.2 V) | 0.2 | 0.0442 | 0.0341 | 0.0329 | 0.0552 | model and transistors |
+| step error (% of 1.2 V) | 0.3 at tt, 0.5 at every corner | 0.0158 | 0.0160 | 0.0193 | 0.0188 | transistors, extracted |
+| power (mW) | 0.6 at tt | 0.186 | 0.162 | 0.166 | 0.212 | transistors, extracted |
+| out1 / out2 peak on the step (V differential) | | 0.556 / 0.600 | 0.558 / 0.600 | 0.559 / 0.600 | 0.557 / 0.601 | transistors, extracted |
+| phase margin OTA1 / OTA2 (deg) | 60 | 88.5 / 90.7 | 92.0 / 92.2 | 89.7 / 91.1 | 87.9 / 90.2 | transistors, extracted |
+| phase margin CMFB1 / CMFB2 (deg) | 60 | 87.0 / 90.2 | 96.5 / 91.1 | 90.6 / 90.8 | 85.4 / 89.5 | transistors, extracted |
+| OTA DC gain at the output CM, loop bench (dB) | | 72.7 | 73.2 | 73.0 | 71.7 | transistors, extracted |
+| output CM settling after enable (cycles) | 20 | 1.43 | 2.43 | 2.43 | 0.43 | transistors, extracted |
+| output CM offset from vcm at the end (mV) | | 0.25 | 0.14 | 0.94 | 2.23 | transistors, extracted |
+| dynamic range, 20 Hz to 10 kHz (dB), estimate | 60 | 71.9 | 72.7 | 71.5 | 71.4 | transistors, .noise plus kT/C |
+| clock non-overlap (ns), the project's row | 10 | 31.3 | 62.7 | 58.7 | 19.7 | clock generator |
+| delay of p1d/p2d (ns), the project's row | 5 | 18.1 | 35.5 | 33.5 | 11.2 | clock generator |
 
-- A: `signoff sim signoff/colnotch.toml step loop -j 3`, started 2026-12-24 06:52.
-- B: `signoff sim signoff/colnotch.toml enable noise clkgen -j 3`, started 2026-12-24 07:10.
-  Settling is counted from each rising en to the last cycle outside 5 mV of the final level, the
-  worse of power-up and a second enable after 10 cycles low. The dynamic range is an estimate from
-  .noise of each OTA in its phase networks plus kT/C of every switched capacitor, because ngspice
-  has no periodic noise analysis. Total noise at o2 is 54.0 uV rms at tt.
-- C: `signoff sim signoff/colnotch.toml sequence step enable -j 6`, started 2026-12-24 15:48,
-  with the PWL clock.
-- D: `signoff sim signoff/colnotch.toml sequence -j 4`, started 2026-12-24 16:26. The sequence
-  bench starts the clock at 15.6 ms and counts over the 1000 cycles after en.
+The sequencer's own figures carry no corner. The logic bench gave no failure over 1544 checks and
+no unknown output after reset. The flow gave no routing, antenna or DRC violation, and a worst
+slack of 0.709 ns at the slow Liberty corner and 0.163 ns at the fast one, both hold.
+
+The model, `model/colnotch_model.sv`, solves each summing node's charge balance at the end of
+every phase. The OTA's input voltage is its offset plus its output over its gain, with the gain
+interpolated against the differential output from a DC sweep of `colnotch_ota` with its bias at
+the same corner and sample, in which servos hold the output at each of 81 levels from -0.8 V to
+0.8 V and at vcm. Each branch's capacitance and each summing node's load are measured by the
+capacitance bench's method on the extracted core in the same run. `python3 -m colnotch.model` (the
+model bench, `make model` at tt) runs both, writes the model's parameter file, and runs the model
+in Icarus:
+
+- attenuation: coherent sines of 1.2 Vpp differential at 60.0 Hz (6400 cycles, three periods)
+  and at 1 kHz (1280 cycles), each after 2500 cycles of settling, the gain at 60.0 Hz against
+  the gain at 1 kHz;
+- Q: the poles fitted to the response to a 1 mV step from cycles 3 to 600 after it, against the
+  same fit with the OTAs made ideal (gain 1e30, no offset);
+- THD: every harmonic of the 1 kHz record up to the Nyquist frequency;
+- output offset: the mean of the 60 Hz record, which holds whole periods.
+
+With ideal OTAs the model reproduces the calculator's charge equations to 1e-12 V, and its
+small-signal response matches the ideal transfer function to 1e-9 (tests/test_model.py). The
+agreement bench (`python3 -m colnotch.agreement`) runs the step bench's deck again, writes hold as
+well, and runs the model on the same sampled input with hold released on the same edge. At every
+corner the largest difference falls on the first sample after the step, where OTA2 slews, but
+most of it is there before the step: after hold opens the transistors' output sits about 0.5 mV
+off (0.51 mV at tt), from the switches' charge injection, which the model does not carry.
+
+The untrimmed output offset from the model over 8 mismatch samples is -1.78 mV to +1.89 mV at tt
+and within -1.86 mV to +1.90 mV at every corner, from the OTAs' offsets alone. The step bench's fit
+over 8 other samples at tt gave -6.37 mV to +4.32 mV on the transistors, charge injection included
+(run started 2026-12-24 16:26, `doc/crossings.md`).
+
+The OTA fault (`tests/faults/ota_cascode_gate.patch`, the cascode gates on vbn) takes the OTAs'
+gain to 38.8 dB to 39.1 dB, the model's Q error to 1.23% to 1.27% and its attenuation to 41.7 dB to
+42.0 dB over the four corners, so the fault run of run A fails the Q row as it must.
 
 The drawn core has its own configuration, `signoff/core.toml`, with DRC, LVS and extraction and
 one row, kz within 1% of its target over 8 mismatch samples at tt, at ss, -40 C, 1.62 V with cap
@@ -128,18 +160,17 @@ and the drawn wiring adds about 0.33% to every capacitor, so the ratios hold. Th
 
 The peaks are the largest differential value at any time point of the 200 held cycles, so they
 include the switching spikes. Sampled at the end of each p2, the step moves out1 by 0.550 V and out2
-by 0.591 V at all four corners of run A (06:52), within the 0.6 V differential of the swing budget and as
-the calculator gives.
+by 0.591 V at all four corners (run started 2026-12-24 06:52), within the 0.6 V differential of
+the swing budget and as the calculator gives.
 
 The step error is the worst deviation, over 200 cycles, of the output sampled at the end of p2
 from the difference equation of the core's MIM devices as ngspice evaluates them at that corner.
 The equation starts from the state of both integrators 16 cycles before the step and carries a
 constant offset charge on each, fitted to those 15 cycles, because with mismatch the offset is
 still settling when the step comes (see Design failures, "Offset settling counted as step
-error"). The step bench finds those devices in the netlist it simulates by
-the nets on their plates, because extraction renames them, and leaves out the dummy units. Only the
-drawn capacitors enter that reference, never wire loads or coupling. The model rows (attenuation at
-60 Hz, Q error, THD, agreement) are described below.
+error"). The step bench finds those devices in the netlist it simulates by the nets on their
+plates, because extraction renames them, and leaves out the dummy units. Only the drawn capacitors
+enter that reference, never wire loads or coupling.
 
 The sequencer's RTL is checked in Icarus by `model/logic_bench.sv`, in which it drives run and hold
 of the real-number model (the logic bench, `python3 -m colnotch.logic`). The model is given ideal
@@ -159,12 +190,9 @@ gives 18 failures.
 
 The sequencer goes through the stock OpenROAD flow (sky130hd) with `make flow`, which runs the flow
 bench in its run folder. The flow repairs at the ss 100 C 1.60 V and ff -40 C 1.95 V Liberty
-corners, and the bench then times the routed block at each corner on its own, on the flow's
-extraction, with the 5% derate of `flow/constraint.sdc`. Run E gave no routing, antenna or KLayout
-DRC violation and a worst slack of 0.709 ns at the slow corner and 0.163 ns at the fast one, both
-hold (flip-flop to flip-flop). It took 1 min 12 s and 84 s of CPU on two cores.
-
-- E: `signoff sim signoff/colnotch.toml flow`, started 2026-12-24 20:12.
+corners, the nearest the kit has to the ends of the range, and the bench then times the routed
+block at each corner on its own, on the flow's extraction, with the 5% derate of
+`flow/constraint.sdc`. It takes about 80 s of CPU.
 
 Every simulation carries 20 fF from each node to ground (ngspice's cshunt) with chgtol 1e-16 and
 the KLU solver, set once in `signoff/colnotch.toml`. The floor stands for wiring that the schematics
@@ -181,19 +209,21 @@ flip-flop solved into reset in one mismatch sample").
 The benches drive the clock from a PWL source that repeats from the middle of its high phase. A
 PULSE repeats from the start of its rise, and after 2^-7 s ngspice now and then lost the
 breakpoint at the end of the rise, crossed the edge in one step and solved the sequencer's
-flip-flops into reset (see Design failures, "Spontaneous resets of the sequencer at ff_hot").
+flip-flops into reset (see Design failures, "Spontaneous resets of the sequencer at ff_hot"). The
+sequence bench therefore runs late: two windows of 250 cycles, with the clock started at 15.625 ms
+and at 19.625 ms, side by side, each with its own enable. It counts the holds after the first, the
+falls of run, the missed p1 pulses and the clock edges crossed in fewer than three steps, all of
+which must be zero, and the first hold, which must be 7.5 to 8.5 cycles (see Design failures,
+"Sign-off run of 39 minutes with the model benches").
 
-The whole CI, `.ci/run` on a clean clone with an empty HOME (started 2026-12-24 18:11, on every
-file of this commit but this paragraph), took 28 min 39 s on 8 cores and 162 min of CPU. Its
-`signoff run` ended SIGNOFF OPEN on colnotch, every miss being on the pending list, and SIGNOFF PASS
-on the core. Its step runs gave at most 0.0193 %FS (0.0158 at tt), and its sequence runs a first
-hold of 8.0 cycles, no hold after it, no fall of run and no coarse clock edge at any corner.
-
+The whole CI, `.ci/run` on a clean clone with an empty HOME, is timed in the run that lands with
+this tree; its figures are given below once it has run.
 ## Set-up
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang built in),
 Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
-Python 3 with numpy, pytest and the klayout module, and `signoff`, the sign-off command installed on
+Python 3 with numpy, pytest and the klayout module (and matplotlib for `make plots`, which CI does not
+run), and `signoff`, the sign-off command installed on
 this machine. The project's sign-off is `signoff run` on each
 configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that every miss is on the pending list.
@@ -203,6 +233,8 @@ means that every miss is on the pending list.
     make layout     # draws the core into build/layout/colnotch_core.gds
     make render     # redraws doc/core_layout.png from the layout
     make clkgen     # the clock generator's bench at every corner
+    make model      # the real-number model at tt: OTA sweeps, the core's capacitances, its figures
+    make plots      # redraws doc/response.png and doc/step.png from the last signoff run's folders
     make flow       # the sequencer through the stock OpenROAD flow, with its violations and slack
     make crossings  # every block's bench at the crossings of the ranges, once outside CI
     make mismatch   # step, enable and loop at tt with 8 mismatch samples, once outside CI

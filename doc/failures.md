@@ -167,3 +167,34 @@ reaches the cell from p1 with ideal supplies, so ngspice's Newton solution of th
 jumped. trtol 3 or 1, reltol 5e-4 or 3e-4 and gear integration each avoid it in a rerun of that
 deck, at 1.5 to 2.6 times the CPU time. Not mended yet, because each of them would nearly double
 the time of CI, and listed in `signoff/pending`.
+
+## Sign-off run of 39 minutes with the model benches
+
+With the model, agreement, logic and flow benches added, `signoff run signoff/colnotch.toml` on a
+clean clone (started 2026-12-24 20:36) took 2358 s and 13750 s of CPU, over the 30 minutes that CI
+aims at on 8 cores and at the 120 minutes that CI has on 2 cores. signoff queues runs in the order
+of the rows, the specification's first, so the four sequence runs of 1000 cycles (15 minutes each)
+started only at minute 17, when every other run had started. The agreement bench repeats the step
+bench's transient at every corner, which adds about 36 minutes of CPU. Fix:
+- The sequence bench runs two windows of 250 cycles side by side, with the clock started at
+  15.625 ms and 19.625 ms (the rows' `at = {window = [0, 1]}`), so the cycles still lie where a long
+  run's time is rounded most coarsely. Run with the PULSE clock in place of the PWL (outside
+  signoff, started 21:19), each window at ff_hot has 116 or 117 clock edges crossed in fewer than
+  three steps, so the bench still catches the failure it was built for. Run with the PWL clock at
+  tt at the same time, each has none.
+- The enable bench steps at most 200 ns, as the step bench does, in place of 50 ns. At tt it gives
+  the same settling (1.434 cycles) from 66 000 time points instead of 102 000. The output CM offset
+  at the end of the run, which no row judges, moved from 1.09 mV to 2.23 mV at ff_hot.
+- The clock generator bench steps at most 0.5 ns, a tenth of the clock's edge, in place of 0.1 ns.
+  At ff_hot the non-overlap moved from 19.8 ns to 19.7 ns and the delay from 11.3 ns to 11.2 ns, and
+  a run takes about 30 s instead of about 150 s.
+- The two configurations run side by side in `make signoff`.
+
+## Sequence window counted every clock edge as coarse
+
+The first try of the second window started its clock 500 cycles after the first, at 19.53125 ms.
+The post reads the clock's start from the log, where ngspice prints it with six digits, as 19.5312
+ms, 5 ns early, so every edge window missed its edge and the run reported 1006 coarse edges at
+ff_hot (`signoff sim signoff/colnotch.toml sequence --corner ff_hot --at window=0,1`, started 21:04). The row failed
+as it should for a check that cannot find its edges. Fix: the windows start on round times,
+15.625 ms and 19.625 ms, which six digits hold exactly.

@@ -1,0 +1,166 @@
+# colnotch datasheet
+
+colnotch is a fully differential switched-capacitor notch biquad in SKY130 that takes 60 Hz mains
+hum out of a signal ahead of an instrumentation ADC. It is a high-pass notch: its zeros sit on the
+unit circle at 60 Hz, its poles at 207 Hz with a Q of 0.726, and its passband gain is 0.5. It is
+clocked at 128 kHz and runs from 1.62 V to 1.98 V and from -40 C to 85 C.
+
+    H(z) = (I/B) [(1 - 1/z)^2 + kz/z] / [(1 - 1/z)^2 + (E/B)(1 - 1/z) + kp/z]
+
+with I/B = 0.5, kz = 8.674e-6, kp = 1.040e-4 and E/B = 0.01409. The notch is set by the ratio kz of
+the drawn capacitors, so its depth does not depend on the OTAs, and its frequency moves by half
+of any error in kz.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V | analog and logic supply |
+| ibias | input | 10 uA into the pin | bias reference, sunk by a diode-connected NMOS |
+| vcm | input | vdd/2 | output common mode, normally the ADC's reference |
+| en | input | CMOS, vdd | enable, asynchronous; must be low while vdd ramps |
+| clk | input | CMOS, vdd, 128 kHz | sampling clock, 50% duty cycle |
+| inp, inn | input | common mode vcm, 1.2 V differential full scale | signal input, seen by unswitched capacitors |
+| outp, outn | output | common mode vcm, 0.6 V differential | filtered output, valid at the end of p2 (clk low) |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max |
+|---|---|---|---|
+| Supply vdd (V) | 1.62 | 1.8 | 1.98 |
+| Temperature (C) | -40 | 27 | 85 |
+| Clock (kHz) | | 128 | |
+| Bias current (uA) | | 10 | |
+| Input, differential (V peak to peak) | | | 1.2 |
+| Load on outp and outn (pF, each to ground) | | 2 | |
+| Source resistance of inp, inn, clk and en (kOhm) | | 1 | |
+
+The benches drive clk and en through 1 kOhm with 5 ns edges, and the inputs through 1 kOhm.
+
+## Enable sequence
+
+en must be low while vdd ramps, because only en clears the sequencer. When en rises, the
+sequencer passes it through two flip-flops on falling clk edges and then raises run, which starts
+the clock generator with a whole p2. hold is asserted from reset until 8 cycles of run have passed:
+during hold each summing node is tied to vcmi, each OTA's outputs are shorted together and the CMFB
+sense capacitors are precharged, so both integrators start from zero charge. hold opens at the end
+of p1 in the tenth falling clk edge after en rose. The output common mode is settled within 2.5
+cycles of en at every corner. en low clears run and hold at once, without a clock edge, and a new
+enable repeats the sequence.
+
+| Step | Falling clk edges after en rises |
+|---|---|
+| run rises | 2 |
+| hold opens | 10 |
+| first valid output (end of the next p2) | 10.5 |
+
+## Performance
+
+Every row of the specification is listed with its limit, the typical value (tt: 1.8 V, 27 C) and
+the worst value over the four corners (tt; ss at 1.62 V and -40 C; ss at 1.62 V and 85 C; ff at
+1.98 V and 85 C, with the capacitor and resistor corners of the same names). The source says what
+made the figure. Model rows come from the real-number model with each corner's OTA curves from DC
+sweeps and each branch's capacitance from the extracted core. Transistor rows come from ngspice
+with the core extracted (capacitance only) and the other blocks as schematics with estimated wire
+loads. The runs are listed below the table.
+
+| Row | Limit | Typical | Worst | Source | Run |
+|---|---|---|---|---|---|
+| Attenuation at 60.0 Hz against 1 kHz (dB) | at least 46 | 74.24 | 72.32 (tt, sample 8) | model, every corner and 8 mismatch samples | A |
+| Attenuation at 60.0 Hz, stretch (dB) | at least 60 | 74.24 | 72.32 | model | A |
+| Pole Q against infinite gain (%) | at most 0.1 | 0.026 | 0.030 (ff_hot) | model | A |
+| THD at 1 kHz, 1.2 Vpp differential in (dBc) | at most -60 | -125.4 | -114.2 (ss_hot) | model | A |
+| THD at 1 kHz, stretch (dBc) | at most -70 | -125.4 | -114.2 | model | A |
+| Model step against the transistors' (%FS) | at most 0.2 | 0.044 | 0.055 (ff_hot) | model and transistors | A |
+| Step against the difference equation, tt (%FS) | at most 0.3 | 0.0158 | | transistors, extracted core | A |
+| Step against the difference equation, every corner (%FS) | at most 0.5 | 0.0158 | 0.0193 (ss_hot) | transistors, extracted core | A |
+| Power at tt (mW) | at most 0.6 | 0.186 | | transistors, extracted core | A |
+| Dynamic range, 20 Hz to 10 kHz (dB), estimate | at least 60 | 71.9 | 71.4 (ff_hot) | transistors, .noise plus kT/C | A |
+| Phase margin, OTA1 and OTA2 (deg) | at least 60 | 88.5, 90.7 | 87.9 (ff_hot) | transistors, extracted core | A |
+| Phase margin, CMFB1 and CMFB2 (deg) | at least 60 | 87.0, 90.2 | 85.4 (ff_hot) | transistors, extracted core | A |
+| Output CM settling after enable (cycles) | at most 20 | 1.43 | 2.43 (ss) | transistors, extracted core | A |
+| Sequencer bench failures | 0 | 0 | | RTL around the model, Icarus | A |
+| Unknown outputs after reset | 0 | 0 | | RTL, Icarus | A |
+| Routing, DRC and antenna violations | 0 | 0 | | sequencer, stock OpenROAD flow | A |
+| Worst slack, slow Liberty corner, 5% derate (ns) | at least 0 | 0.709 (hold) | | sequencer, routed | A |
+| Worst slack, fast Liberty corner, 5% derate (ns) | at least 0 | 0.163 (hold) | | sequencer, routed | A |
+
+The project adds rows of its own for what every switch and the long runs rely on:
+
+| Row | Limit | Typical | Worst | Source | Run |
+|---|---|---|---|---|---|
+| Clock non-overlap (ns) | at least 10 | 31.3 | 19.7 (ff_hot) | clock generator, transistors | A |
+| Delay of p1d and p2d (ns) | at least 5 | 18.1 | 11.2 (ff_hot) | clock generator, transistors | A |
+| First hold after en (cycles) | 7.5 to 8.5 | 8.0 | 8.0 | sequencer and clock generator, transistors | B |
+| Holds after the first, falls of run, missed p1, coarse clock edges | 0 each | 0 | 0 | sequencer and clock generator, transistors | B |
+| kz against its target, 8 samples (%) | at most 1 | 0.359 (worst sample) | 0.359 (tt) | extracted core, capacitance bench | C |
+
+The dynamic range is an estimate from .noise of each OTA in its phase networks plus kT/C of every
+switched capacitor, because ngspice has no periodic noise analysis. The noise at the output is
+54.0 uV rms differential at tt and 57.1 uV at ff_hot.
+
+- A: `signoff run signoff/colnotch.toml` on a clean clone, started 2026-12-24 20:36 UTC.
+- B: the sequence bench in two windows of 500 cycles (`signoff sim signoff/colnotch.toml sequence`),
+  in the last clean-clone CI run, which the README names.
+- C: `signoff run signoff/core.toml -j 3`, started 2026-12-24 06:50 UTC.
+
+## Response
+
+![Magnitude response at every corner](response.png)
+
+The model's small-signal response at each corner's nominal parameters (run A), from its response
+to an impulse once the offset has settled. The four corners lie on top of each other at this
+scale, because the capacitor ratios move by less than 0.1% between corners. The gain at 60.0 Hz is
+-80.4 dB at tt and -80.4 dB to -82.0 dB over the corners, 74.3 dB to 75.9 dB below the gain at
+1 kHz. The attenuation row measures the same ratio with coherent sines at 60.0 Hz and 1 kHz, and
+over the mismatch samples too. The gain is 0.495 at 1 kHz and 0.042 at DC (I/B kz/kp).
+
+## Step response
+
+![Step response, transistors and model](step.png)
+
+A 1.2 V differential step enters in cycle 30 at tt (run A). The transistors' output at the end of
+every p2 and the model's output on the same sampled input differ by at most 0.044% of full scale,
+and most of that difference is there before the step: the transistors' output sits 0.51 mV off
+after hold opens, from the switches' charge injection, which the model does not carry. The first
+sample after the step, where OTA2 slews, adds only 0.002% on top. At the other corners the
+difference is 0.033% to 0.055%, largest at ff_hot, again at the first sample after the step.
+
+## Output offset
+
+There is no trim, so the output offset is given untrimmed. The model carries each OTA's input
+offset from its DC sweep in the same mismatch sample. Over the 8 mismatch samples the model's
+output offset is -1.78 mV to +1.89 mV at tt, and within -1.86 mV to +1.90 mV at every corner (run A).
+The model has no charge injection. The transistors, with mismatch in every device, settle to
+-6.37 mV to +4.32 mV at tt over 8 other samples (step bench fit, `signoff sim
+signoff/colnotch.toml step --corner tt --samples 8`, started 2026-12-24 16:26 UTC), so a system
+that needs the offset below a few millivolts must calibrate it out after the ADC.
+
+## Q and OTA gain
+
+The calculator gives dQ/Q = -1.24/A with both OTAs at gain A. Two terms add up to it. Each
+summing node's gain error scales every coefficient on it, and Q moves by half the difference of
+the two nodes' errors. Node 2 carries I all the time, so its load is 1.54 B against 1.04 D on
+node 1 (capacitance bench, extracted core), which raises Q by 0.25/A. Each switched capacitor also leaves Cs Vo/A behind in every
+cycle, a leak that lowers Q by 1.49/A. Fan-in balance gives both nodes the same set of switches,
+so their junctions and injected charge, and the way these drift with temperature, land alike on
+both. At these capacitor sizes a few femtofarads of junction move Q by about 1e-7, so the balance
+keeps the node-error term at the 0.25/A that I sets and cannot cancel the leak. Nulling the leak
+with load would take the node-error term to 1.49/A, that is about 30 pF (150 units) more of
+unswitched capacitance on node 2 a side, which we do not spend. The q_error row is
+therefore held by the OTAs' gain: 71.7 dB to 73.2 dB at the output common mode gives a Q error of
+0.025% to 0.030% in the model, a quarter to a third of the 0.1% limit, and the calculator's
+-1.24/A gives 0.029% at 72.7 dB.
+
+## Layout
+
+![colnotch_core](core_layout.png)
+
+The core holds both integrators' capacitor arrays, common-centroid with a ring of dummy units, and
+their switches. It measures 557 um by 439 um. Its drawing is described in the README.
+
+## Figures and plots
+
+The plots are drawn by `doc/plots.py` from the folders that a sign-off run leaves in
+`build/signoff/colnotch/spec` (`make plots`), and the layout picture by `layout/render.py`
+(`make render`).
