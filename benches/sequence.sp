@@ -48,9 +48,9 @@ chold hold vss 150f
 choldn hold_n vss 150f
 
 .save v(hold) v(run) v(p1)
-* A 1 us step limit keeps the idle 15.6 ms cheap and stays under the quarter period between the
-* clock's repeat point and its next edge.
-.tran 20n {tend} 0 1u
+* A 1.5 us step limit keeps the idle 15.6 ms cheap and stays under the quarter period between
+* the clock's repeat point and its next edge.
+.tran 20n {tend} 0 1.5u
 
 .meas tran period_s param='period'
 .meas tran enable_s param='ton'

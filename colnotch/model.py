@@ -25,6 +25,10 @@ OTA_DECK = "ota.sp"
 OTA_LOG = "ota.log"
 OTA_FILE = "ota.dat"
 OTAS = ("ota1", "ota2")
+# The capacitance bench's deck and windows at a looser tolerance than its own 1e-6. In a mismatch
+# sample at tt this moved no branch by more than 2e-6 of its value and saved a quarter of the time.
+CAPACITANCE_OPTIONS = "reltol=1e-5"
+
 # A gain this large leaves the OTA's input voltage below 1e-30 V: the infinite-gain reference.
 INFINITE_GAIN = 1e30
 
@@ -324,7 +328,7 @@ def parameters(folder, header, netlist, vdd):
     """(parameter file, infinite-gain file, OTA tables, branch values, node loads) of this run."""
     folder = Path(folder)
     tables = ota_tables(folder, header, netlist, vdd)
-    matrix, loads = capbench.measure(folder, header, netlist, vdd)
+    matrix, loads = capbench.measure(folder, header, netlist, vdd, options=CAPACITANCE_OPTIONS)
     values, _ = capbench.branch_values(matrix)
     for side in SIDES:
         missing = [role for role in ROLES if values[side].get(role, 0) <= 0]

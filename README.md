@@ -112,7 +112,8 @@ every phase. The OTA's input voltage is its offset plus its output over its gain
 interpolated against the differential output from a DC sweep of `colnotch_ota` with its bias at
 the same corner and sample, in which servos hold the output at each of 81 levels from -0.8 V to
 0.8 V and at vcm. Each branch's capacitance and each summing node's load are measured by the
-capacitance bench's method on the extracted core in the same run. `python3 -m colnotch.model` (the
+capacitance bench's method on the extracted core in the same run, at a relative tolerance of 1e-5
+in place of the bench's 1e-6, which moves no branch by more than 2e-6 of its value. `python3 -m colnotch.model` (the
 model bench, `make model` at tt) runs both, writes the model's parameter file, and runs the model
 in Icarus:
 
