@@ -184,7 +184,7 @@ specification would fail, and *margin* where only margin is lost.
      - The sequence bench runs two late windows of 250 cycles side by side, the enable and clock
        generator benches take longer steps where their figures do not move, and both
        configurations run side by side (see the design failures, "Sign-off run of 39 minutes with
-       the model benches").
+       the model benches"). CI still takes 33 minutes, which stands in the pending list.
      - The clean-clone CI run that the README names, with its wall and CPU time; the PULSE-clock
        run of the two windows, which still finds over 100 coarse edges in each.
 

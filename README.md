@@ -77,8 +77,9 @@ wiring.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/colnotch.toml` on a clean clone of the tree,
-started 2026-12-24 20:36 UTC (run A, SIGNOFF PASS), unless its row names another run. Filter
+Every figure below is from the `signoff run signoff/colnotch.toml` of the last CI run, `.ci/run` on
+a clean clone with an empty HOME, started 2026-12-24 22:19 UTC (run A, SIGNOFF PASS), unless its
+row names another run. Filter
 benches simulate the core drawn and extracted (capacitance only) and the other blocks as
 schematics with estimated wire loads between them. Model rows come from the real-number model
 with each corner's OTA curves and each branch's capacitance from the extracted core. The
@@ -86,8 +87,8 @@ datasheet, `doc/datasheet.md`, gives every row with its limit and source.
 
 | Figure | Limit of the specification | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| attenuation at 60.0 Hz against 1 kHz (dB), nominal | 46 | 74.24 | 75.85 | 75.57 | 74.42 | model |
-| attenuation at 60.0 Hz, worst of 8 mismatch samples (dB) | 46 | 72.32 | 74.44 | 74.18 | 73.34 | model |
+| attenuation at 60.0 Hz against 1 kHz (dB), nominal | 46 | 74.24 | 75.86 | 75.57 | 74.42 | model |
+| attenuation at 60.0 Hz, worst of 8 mismatch samples (dB) | 46 | 72.32 | 74.44 | 74.19 | 73.33 | model |
 | pole Q against infinite gain (%) | 0.1 | 0.0265 | 0.0251 | 0.0257 | 0.0297 | model |
 | THD at 1 kHz, 1.2 Vpp differential (dBc) | -60 | -125.4 | -124.5 | -114.2 | -126.4 | model |
 | model step against the transistors' (% of 1.2 V) | 0.2 | 0.0442 | 0.0341 | 0.0329 | 0.0552 | model and transistors |
@@ -102,6 +103,8 @@ datasheet, `doc/datasheet.md`, gives every row with its limit and source.
 | dynamic range, 20 Hz to 10 kHz (dB), estimate | 60 | 71.9 | 72.7 | 71.5 | 71.4 | transistors, .noise plus kT/C |
 | clock non-overlap (ns), the project's row | 10 | 31.3 | 62.7 | 58.7 | 19.7 | clock generator |
 | delay of p1d/p2d (ns), the project's row | 5 | 18.1 | 35.5 | 33.5 | 11.2 | clock generator |
+| first hold after en, both windows (cycles), the project's row | 7.5 to 8.5 | 8.000 | 8.001 | 8.001 | 8.000 | sequencer and clock generator |
+| holds after the first, falls of run, missed p1, coarse clock edges, both windows | 0 each | 0 | 0 | 0 | 0 | sequencer and clock generator |
 
 The sequencer's own figures carry no corner. The logic bench gave no failure over 1544 checks and
 no unknown output after reset. The flow gave no routing, antenna or DRC violation, and a worst
@@ -217,8 +220,15 @@ falls of run, the missed p1 pulses and the clock edges crossed in fewer than thr
 which must be zero, and the first hold, which must be 7.5 to 8.5 cycles (see Design failures,
 "Sign-off run of 39 minutes with the model benches").
 
-The whole CI, `.ci/run` on a clean clone with an empty HOME, is timed in the run that lands with
-this tree; its figures are given below once it has run.
+The whole CI of run A took 33 min 5 s on 8 cores and 240 min of user CPU (14 409 s), and both
+configurations ended SIGNOFF PASS. That is over the 30 minutes that CI aims at, and it stands in
+`signoff/pending` (see Design failures, "Sign-off run of 39 minutes with the model benches"). On a
+2-core machine the same work would take about 2 hours, at CI's limit. The runs of 8 at a time here
+take about 1.7 times as long as one run alone, so that estimate is on the high side. The
+figures and plots in this file and the datasheet, the pending list's ci-time item and the design
+failures' record of the CI times were written after run A, from its folders. No file that CI
+builds, simulates or tests changed after it.
+
 ## Set-up
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang built in),

@@ -91,18 +91,17 @@ The project adds rows of its own for what every switch and the long runs rely on
 |---|---|---|---|---|---|
 | Clock non-overlap (ns) | at least 10 | 31.3 | 19.7 (ff_hot) | clock generator, transistors | A |
 | Delay of p1d and p2d (ns) | at least 5 | 18.1 | 11.2 (ff_hot) | clock generator, transistors | A |
-| First hold after en (cycles) | 7.5 to 8.5 | 8.0 | 8.0 | sequencer and clock generator, transistors | B |
-| Holds after the first, falls of run, missed p1, coarse clock edges | 0 each | 0 | 0 | sequencer and clock generator, transistors | B |
-| kz against its target, 8 samples (%) | at most 1 | 0.359 (worst sample) | 0.359 (tt) | extracted core, capacitance bench | C |
+| First hold after en (cycles) | 7.5 to 8.5 | 8.000 | 8.001 (ss) | sequencer and clock generator, transistors | A |
+| Holds after the first, falls of run, missed p1, coarse clock edges | 0 each | 0 | 0 | sequencer and clock generator, transistors | A |
+| kz against its target, 8 samples (%) | at most 1 | 0.359 (worst sample) | 0.359 (tt) | extracted core, capacitance bench | B |
 
 The dynamic range is an estimate from .noise of each OTA in its phase networks plus kT/C of every
 switched capacitor, because ngspice has no periodic noise analysis. The noise at the output is
 54.0 uV rms differential at tt and 57.1 uV at ff_hot.
 
-- A: `signoff run signoff/colnotch.toml` on a clean clone, started 2026-12-24 20:36 UTC.
-- B: the sequence bench in two windows of 500 cycles (`signoff sim signoff/colnotch.toml sequence`),
-  in the last clean-clone CI run, which the README names.
-- C: `signoff run signoff/core.toml -j 3`, started 2026-12-24 06:50 UTC.
+- A: `signoff run signoff/colnotch.toml` in `.ci/run` on a clean clone, started 2026-12-24 22:19
+  UTC. The sequence rows there are judged in two windows of 250 cycles each, late in the run.
+- B: `signoff run signoff/core.toml -j 3`, started 2026-12-24 06:50 UTC.
 
 ## Response
 

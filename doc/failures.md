@@ -190,6 +190,15 @@ bench's transient at every corner, which adds about 36 minutes of CPU. Fix:
   a run takes about 30 s instead of about 150 s.
 - The two configurations run side by side in `make signoff`.
 
+The first clean-clone CI with these changes (`.ci/run`, started 21:29) took 34 min 49 s and 237 min
+of user CPU. The model's capacitance runs then moved to a 1e-5 tolerance and the sequence bench to
+a 1.5 us step limit, and the next (started 22:19) took 33 min 5 s and 240 min. A trial of the
+enable bench at a 1 us step limit (outside signoff, started 22:05) saved only 12% of its time
+points and moved its CM offset at ff_hot again, to 2.52 mV, so it was not adopted. Not mended:
+CI still misses its 30 minutes, listed in `signoff/pending`. The work left is the agreement
+bench's second step transient at every corner, the 36 runs of the model bench and the enable
+bench's 250 cycles after its second enable, which the design review's S2 asks for.
+
 ## Sequence window counted every clock edge as coarse
 
 The first try of the second window started its clock 500 cycles after the first, at 19.53125 ms.
