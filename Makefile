@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_SPICE := build/seq/colnotch_seq.spice
 export TMPDIR := /tmp
 
-.PHONY: all build seq layout render generated clkgen model plots flow crossings mismatch test pytest signoff pending clean
+.PHONY: all build seq layout render generated clkgen model crossterms plots flow crossings mismatch test pytest signoff pending clean
 
 # build, then the step bench at tt
 all: build
@@ -48,6 +48,10 @@ flow:
 # the real-number model at tt: OTA sweeps, the extracted core's capacitances, then its figures in Icarus
 model: build
 	signoff sim signoff/colnotch.toml model --corner tt --samples 0
+
+# the largest cross terms of the core's charge matrix at tt and what each does to the model's notch
+crossterms: model
+	$(PYTHON) -m colnotch.crossterms build/signoff/colnotch.sim.model/spec/model/tt
 
 # the datasheet's response and step plots, from the folders of the last signoff run
 plots:

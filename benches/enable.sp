@@ -51,6 +51,7 @@ cadcn outn 0 2p
 
 * quit ends the batch run here, so that ngspice does not run the transient a second time
 .control
+set num_threads=1
 run
 wrdata enable.dat (v(xdut.o1p)+v(xdut.o1n))/2 (v(outp)+v(outn))/2 v(vcm)
 quit

@@ -23,7 +23,9 @@ xcmfb1 vdd vss o1p o1n c1 vcm vbn p1 p1_n p2 p2_n hold hold_n colnotch_cmfb
 xota2 vdd vss g2n g2p o2p o2n c2g vbp vbpc vbnc vbn colnotch_ota
 xcmfb2 vdd vss o2p o2n c2 vcm vbn p1 p1_n p2 p2_n hold hold_n colnotch_cmfb
 
-* estimated wire loads, as in the top level
+* estimated wire loads, heavier than the top level's (10 fF on each summing node, 20 fF on each
+* output, 50 fF on vcmi and vbn), so that the phase margins hold with room for the OTAs' own
+* wiring, which no layout gives yet
 cws1p s1p vss 20f
 cws1n s1n vss 20f
 cws2p s2p vss 20f

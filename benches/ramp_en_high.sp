@@ -47,6 +47,7 @@ cadcn outn 0 2p
 
 * quit ends the batch run here, so that ngspice does not run the transient a second time
 .control
+set num_threads=1
 run
 wrdata ramp.dat v(vdd) v(xdut.run) v(xdut.hold) v(outp)-v(outn) (v(outp)+v(outn))/2 v(xdut.o1p)-v(xdut.o1n) (v(xdut.o1p)+v(xdut.o1n))/2 v(xdut.s1p)-v(xdut.s1n) (v(xdut.s1p)+v(xdut.s1n))/2 v(xdut.s2p)-v(xdut.s2n) (v(xdut.s2p)+v(xdut.s2n))/2 v(xdut.vcmi) v(vcm)
 quit

@@ -60,6 +60,7 @@ choldn hold_n vss 150f
 
 * quit ends the batch run here, so that ngspice does not run the transient a second time
 .control
+set num_threads=1
 run
 wrdata sequence.dat v(hold) v(run) v(p1)
 quit

@@ -1,7 +1,8 @@
 colnotch step response against the difference equation of its capacitors
 * A 1.2 V differential step (0.6 V a side) enters in the middle of p1 of cycle 30 and is held 200 cycles.
 * The post script samples the output at the end of every p2 and compares it with the
-* ideal response of the core's MIM devices as this run's ngspice evaluates them.
+* ideal response of the core's MIM devices as this run's ngspice evaluates them, and with the
+* real-number model run on the same sampled input, with hold released on the same edge.
 
 .param vdd=1.8
 .param period=7.8125u
@@ -40,7 +41,7 @@ xdut vdd vss ibias vcm en clk inp inn outp outn colnotch
 cadcp outp 0 2p
 cadcn outn 0 2p
 
-.save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(inp) v(inn) i(vsup)
+.save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(inp) v(inn) v(xdut.hold) i(vsup)
 .tran 2n {tend} 0 200n
 
 .meas tran isupply avg i(vsup) from={tstep} to={tend}
@@ -50,8 +51,9 @@ cadcn outn 0 2p
 
 * quit ends the batch run here, so that ngspice does not run the transient a second time
 .control
+set num_threads=1
 run
-wrdata step.dat v(outp)-v(outn) v(inp)-v(inn) v(xdut.o1p)-v(xdut.o1n)
+wrdata step.dat v(outp)-v(outn) v(inp)-v(inn) v(xdut.o1p)-v(xdut.o1n) v(xdut.hold)
 quit
 .endc
 

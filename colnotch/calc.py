@@ -242,25 +242,36 @@ def node_errors(caps, gain1, gain2, strays=Strays()):
     return node_error(*first, gain1), node_error(*second, gain2)
 
 
-def state_matrix(caps, gain1, gain2, strays=Strays(), leak=True):
+def phase_loads(caps, strays=Strays()):
+    """{"transfer": (s1, s2), "hold": (s1, s2)}: everything on each summing node in F, in its
+    transfer phase and in the other phase, when the switched capacitors and their node-side plates
+    are away on vcmi."""
+    s = strays
+    hold1 = caps["D"] + s.amplifier + s.switches1 * s.junction
+    hold2 = caps["B"] + caps["I"] + s.amplifier + s.switches2 * s.junction
+    transfer1 = hold1 + caps["C"] + caps["G"] + 2 * s.plate
+    transfer2 = hold2 + caps["A"] + caps["E"] + 2 * s.plate
+    return {"transfer": (transfer1, transfer2), "hold": (hold1, hold2)}
+
+
+def state_matrix(caps, gain1, gain2, strays=Strays(), leak=True, loads=None):
     """Discrete state equations x(n) = M x(n-1) + now u(n) + previous u(n-1), x = [V1, V2].
 
     From charge conservation on each summing node with its voltage at -Vout/A. caps in F.
     With leak, every switched capacitor and its node-side plate stray take their share of
     -Vout/A off the node each cycle; without, the result is the node-error model in which
-    every coefficient on a node is scaled by (1 - eps). Returns (M, now, previous).
+    every coefficient on a node is scaled by (1 - eps). loads, in the form phase_loads gives,
+    replaces the stray estimates with measured node loads. Returns (M, now, previous).
     """
     D, G, C, B, I, A, E = (caps[role] for role in ROLES)
-    s = strays
-    fixed1 = s.amplifier + s.switches1 * s.junction
-    fixed2 = s.amplifier + s.switches2 * s.junction + I
-    moving1 = C + G + 2 * s.plate
-    moving2 = A + E + 2 * s.plate
+    loads = loads or phase_loads(caps, strays)
+    transfer1, transfer2 = loads["transfer"]
+    hold1, hold2 = loads["hold"] if leak else loads["transfer"]
 
-    new1 = D + (D + fixed1 + moving1) / gain1
-    old1 = D + (D + fixed1 + (0 if leak else moving1)) / gain1
-    new2 = B + E + (B + fixed2 + moving2) / gain2
-    old2 = B + (B + fixed2 + (0 if leak else moving2)) / gain2
+    new1 = D + transfer1 / gain1
+    old1 = D + hold1 / gain1
+    new2 = B + E + transfer2 / gain2
+    old2 = B + hold2 / gain2
 
     # V1(n) = [old1 V1 + C V2 + G u(n-1)] / new1
     # V2(n) = [old2 V2 - I u(n) + I u(n-1) - A V1(n)] / new2
@@ -270,6 +281,40 @@ def state_matrix(caps, gain1, gain2, strays=Strays(), leak=True):
     now = np.array([0.0, -I / new2])
     previous = np.array([q1, (I - A * q1) / new2])
     return matrix, now, previous
+
+
+def state_transfer(model, frequency, clock=CLOCK):
+    """V2 / Vin of state equations (M, now, previous) at the given frequencies in Hz."""
+    matrix, now, previous = model
+    result = []
+    for f in np.atleast_1d(np.asarray(frequency, dtype=float)):
+        inverse = cmath.exp(-2j * math.pi * f / clock)
+        result.append(np.linalg.solve(np.eye(2) - matrix * inverse, now + previous * inverse)[1])
+    return np.array(result)
+
+
+def notch_depth(caps, gain1, gain2, strays=Strays(), loads=None, reference=1000.0):
+    """Gain at the reference frequency over the gain at the notch frequency, in dB, at finite gain.
+
+    The integrators' leak moves the zeros inside the unit circle, so the depth is set by the
+    gain as well as by kz.
+    """
+    h = state_transfer(state_matrix(caps, gain1, gain2, strays, loads=loads),
+                       [NOTCH_FREQUENCY, reference])
+    return 20 * math.log10(abs(h[1]) / abs(h[0]))
+
+
+def gain_for_depth(caps, depth, strays=Strays(), loads=None, low=20.0, high=140.0):
+    """OTA gain in dB, the same for both OTAs, at which the notch is depth dB deep."""
+    def deep(decibels):
+        gain = 10 ** (decibels / 20)
+        return notch_depth(caps, gain, gain, strays, loads)
+    if not deep(low) < depth < deep(high):
+        raise ValueError(f"a depth of {depth} dB lies outside what {low} to {high} dB of gain give")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if deep(middle) < depth else (low, middle)
+    return (low + high) / 2
 
 
 def simulate(model, vin):

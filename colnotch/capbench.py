@@ -14,8 +14,9 @@ step gains Cu STEP_V, plus Cs STEP_V when the node already transfers the new lev
 (d = 0). Periodic charge injection and feedthrough fall out with the baseline, and each terminal
 steps from vcm - STEP_V/2 to vcm + STEP_V/2, so the chord is centred on the operating point.
 Coupling counts in the branch whose charge it moves, and capacitance to ground counts only as node
-load. The load is the charge that a LOAD_V step of a node's own source draws in its transfer phase,
-in units of its feedback capacitor.
+load. The load is the charge that a LOAD_V step of a node's own source draws, once in its transfer
+phase and once in the other phase. The difference between the two is the node side of the switched
+branches, which takes the node's error voltage away every cycle.
 """
 
 import dataclasses
@@ -32,6 +33,8 @@ PORTS = corenet.PORTS
 TERMINALS = ("inp", "inn", "o1p", "o1n", "o2p", "o2n")
 NODES = ("s1p", "s1n", "s2p", "s2n")
 NODE_PHASE = {"s1": "p1", "s2": "p2"}
+OTHER_PHASE = {"p1": "p2", "p2": "p1"}
+PHASES = ("transfer", "hold")
 FEEDBACK = {"s1": "D", "s2": "B"}
 
 # (terminal, node, charge kind): role. Sign of the integrated charge, which flows from the core into
@@ -106,17 +109,25 @@ class Timing:
         return self.first_step + len(TERMINALS) * self.spacing
 
     def loads(self):
-        """(node, up, down) of every load step: p-side nodes in one cycle, n-side in the next."""
+        """(node, phase, up, down) of every load step.
+
+        The transfer-phase steps come first, p-side nodes in one cycle and n-side in the next, then
+        the hold-phase steps in the two cycles after.
+        """
         result = []
-        for node in NODES:
-            cycle = self.load_cycle() + node.endswith("n")
-            phase = NODE_PHASE[node[:2]]
-            start, end = self.phase_start(cycle, phase), self.phase_end(cycle, phase)
-            result.append((node, start + (end - start) / 4, start + 3 * (end - start) / 4))
+        for held in (False, True):
+            for node in NODES:
+                cycle = self.load_cycle() + 2 * held + node.endswith("n")
+                phase = NODE_PHASE[node[:2]]
+                if held:
+                    phase = OTHER_PHASE[phase]
+                start, end = self.phase_start(cycle, phase), self.phase_end(cycle, phase)
+                result.append((node, "hold" if held else "transfer",
+                               start + (end - start) / 4, start + 3 * (end - start) / 4))
         return result
 
     def stop(self):
-        return (self.load_cycle() + 2) * self.period + self.delay + self.gap
+        return (self.load_cycle() + 4) * self.period + self.delay + self.gap
 
     def transfer_window(self, node, time):
         """Window in which a node's switched branches first pass a level that changed at time.
@@ -189,11 +200,13 @@ def deck(header, netlist, ports, vdd, timing=Timing(), options=OPTIONS):
         lines.append(f"V{terminal} {terminal} 0 "
                      + pwl([(0, low), (time, low), (time + timing.step_edge, high)]))
 
-    lines += ["", "* summing nodes at vcmi, with one load step each in the node's own phase"]
-    for node, up, down in timing.loads():
-        points = [(0, VCMI), (up, VCMI), (up + timing.step_edge, VCMI + LOAD_V),
-                  (down, VCMI + LOAD_V), (down + timing.step_edge, VCMI)]
-        lines.append(f"V{node} {node} 0 " + pwl(points))
+    lines += ["", "* summing nodes at vcmi, with one load step each in either phase"]
+    steps = {node: [] for node in NODES}
+    for node, _, up, down in timing.loads():
+        steps[node] += [(up, VCMI), (up + timing.step_edge, VCMI + LOAD_V),
+                        (down, VCMI + LOAD_V), (down + timing.step_edge, VCMI)]
+    for node in NODES:
+        lines.append(f"V{node} {node} 0 " + pwl([(0, VCMI)] + steps[node]))
 
     # Each integrator takes the source's current at unit gain, so its time-step control weighs
     # it like any other capacitor on the node. At 1 uF the 20 fF floor on every node moves the
@@ -276,14 +289,15 @@ def branch_matrix(time, charges, timing=Timing()):
 
 
 def node_loads(time, charges, timing=Timing()):
-    """{node: capacitance} drawn by each node's own load step in its transfer phase."""
-    result = {}
-    for node, up, down in timing.loads():
+    """{phase: {node: capacitance}} drawn by each node's own load steps in its transfer phase and in
+    its hold phase. The difference is what the switched branches carry off the node every cycle."""
+    result = {phase: {} for phase in PHASES}
+    for node, phase, up, down in timing.loads():
         settle = (down - up) / 4
         before, high, after = runfiles.sample(time, charges[node],
                                               [up - timing.gap, up + settle, down + settle])
         # Raising the node draws charge from its source, so the integrated charge falls.
-        result[node] = (before + after - 2 * high) / 2 / LOAD_V
+        result[phase][node] = (before + after - 2 * high) / 2 / LOAD_V
     return result
 
 
@@ -300,6 +314,16 @@ def branch_values(matrix):
             else:
                 cross[f"{terminal}_{node}_{kind}"] = value
     return values, cross
+
+
+def matrix_of(sides):
+    """The matrix of the named branches alone, for {side: {role: F}}, with no cross term."""
+    matrix = {(terminal, node): [0.0, 0.0, 0.0] for terminal in TERMINALS for node in NODES}
+    for (signal, node, kind), role in BRANCHES.items():
+        for side in calc.SIDES:
+            entry = matrix[f"{signal}{side}", f"{node}{side}"]
+            entry[0 if kind == "u" else 1] = SIGN[role] * sides[side][role]
+    return {key: tuple(entry) for key, entry in matrix.items()}
 
 
 def side_figures(values, target=None):
@@ -346,7 +370,10 @@ def report(matrix, loads, target=None):
     lines.append(("settle_max_ff", max(spread for _, _, spread in matrix.values()) * 1e15, ".5f"))
     for node in NODES:
         feedback = values[node[-1]][FEEDBACK[node[:2]]]
-        lines.append((f"load_{node}", loads[node] / feedback, ".5f"))
+        lines.append((f"load_{node}", loads["transfer"][node] / feedback, ".5f"))
+    for node in NODES:
+        switched = loads["transfer"][node] - loads["hold"][node]
+        lines.append((f"switched_load_{node}_ff", switched * 1e15, ".4f"))
     return lines, name
 
 

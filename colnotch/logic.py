@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from colnotch import calc, model, runfiles, step
+from colnotch import calc, capbench, model, runfiles, step
 
 ROOT = Path(__file__).resolve().parent.parent
 # The bench goes first, so that its timescale covers the RTL, which has none.
@@ -45,19 +45,19 @@ def capacitors(path=calc.TABLE):
 
 
 def node_loads(values):
-    """Summing-node loads in F from the calculator's stray estimates."""
-    loads = {}
+    """Summing-node loads in F in both phases, from the calculator's stray estimates."""
+    loads = {phase: {} for phase in model.PHASES}
     for side in calc.SIDES:
-        first, second = calc.node_loads(values[side])
-        loads[f"s1{side}"] = first * values[side]["D"]
-        loads[f"s2{side}"] = second * values[side]["B"]
+        for phase, (first, second) in calc.phase_loads(values[side]).items():
+            loads[phase][f"s1{side}"] = first
+            loads[phase][f"s2{side}"] = second
     return loads
 
 
 def parameter_text(values, vcm=VCM):
     outputs = np.array([-TABLE_SPAN_V, TABLE_SPAN_V])
     tables = model.ideal_tables([(0.0, outputs, np.ones(2))] * 2)
-    return model.parameter_text(vcm, values, node_loads(values), tables)
+    return model.parameter_text(vcm, capbench.matrix_of(values), node_loads(values), tables)
 
 
 def stimulus(cycles=CYCLES, step_cycle=STEP_CYCLE, level=STEP_V):

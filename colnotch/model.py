@@ -1,6 +1,8 @@
 """Real-number model of colnotch: parameters from this run's simulations, runs in Icarus, figures."""
 
+import dataclasses
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,9 +13,14 @@ from colnotch import calc, capbench, runfiles
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = (ROOT / "model" / "colnotch_model.sv", ROOT / "model" / "model_bench.sv")
+TOP = ROOT / "ip" / "colnotch.spice"
+OTA = ROOT / "ip" / "colnotch_ota.spice"
 CLOCK = calc.CLOCK
 ROLES = calc.ROLES
 SIDES = calc.SIDES
+TERMINALS = capbench.TERMINALS
+NODES = capbench.NODES
+PHASES = capbench.PHASES
 
 # OTA sweeps
 # The table must cover every output the model reaches: out1 and out2 stay within 0.6 V
@@ -55,11 +62,12 @@ class ModelError(runfiles.RunError):
 
 # OTA gain against output voltage
 
-def ota_deck(header, netlist, vdd):
+def ota_deck(header, netlist, vdd, gates=()):
     """Both OTAs with their bias, each held by servos at a swept differential output.
 
     A differential servo sets the input that gives the target output, and a common-mode servo
-    sets cmc so that the outputs sit at vcm, as the CMFB does in the filter.
+    sets cmc so that the outputs sit at vcm, as the CMFB does in the filter. At zero output the
+    deck also prints the gate capacitance (cgg) of every listed input device path.
     """
     lines = ["colnotch OTA gain against differential output voltage",
              f".include {header}",
@@ -86,6 +94,7 @@ def ota_deck(header, netlist, vdd):
               ".control",
               "set num_threads=1",
               "set numdgt=15",
+              *(["op"] + [f"print @{path}[cgg]" for path in gates] if gates else []),
               "run",
               f"wrdata {OTA_FILE} {vectors}",
               "quit",
@@ -135,12 +144,84 @@ def gain_table(output, applied):
 
 
 def ota_tables(folder, header, netlist, vdd):
-    runfiles.simulate(folder, OTA_DECK, ota_deck(header, netlist, vdd), OTA_LOG, (OTA_FILE,))
+    """(gain tables of both OTAs, {summing node: input capacitance in F}) at this corner."""
+    gates = input_gates()
+    paths = {node: gate_path(*gates[node]) for node in NODES}
+    log = runfiles.simulate(folder, OTA_DECK, ota_deck(header, netlist, vdd, list(paths.values())),
+                            OTA_LOG, (OTA_FILE,))
     curves = read_sweep(Path(folder) / OTA_FILE)
     outputs = curves[OTAS[0]][0]
     if outputs[0] > -0.99 * SWEEP_V or outputs[-1] < 0.99 * SWEEP_V:
         raise ModelError(f"the servo held the OTA's output only from {outputs[0]:.3f} to {outputs[-1]:.3f} V")
-    return [gain_table(*curves[ota]) for ota in OTAS]
+    printed = runfiles.printed_parameters(log, "cgg")
+    inputs = {}
+    for node, path in paths.items():
+        if path not in printed or not 0 < printed[path] < 1e-11:
+            raise ModelError(f"the OTA run printed no plausible gate capacitance for {path}")
+        inputs[node] = printed[path]
+    return [gain_table(*curves[ota]) for ota in OTAS], inputs
+
+
+# The OTAs' inputs and the top level's wire loads on the summing nodes
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_value(word):
+    """A SPICE number with an optional scale suffix, such as 10f or 1.2p."""
+    match = re.fullmatch(rf"({runfiles.NUMBER})(meg|[fpnumk])?", word.lower())
+    if not match:
+        raise ModelError(f"{word!r} is not a SPICE value")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def input_gates(top=TOP, ota=OTA):
+    """{summing node: (OTA instance, input device, device model)}, read from the top level's OTA
+    instances and the OTA's netlist."""
+    ports, body = runfiles.subckt(Path(ota).read_text(), "colnotch_ota")
+    devices = {}
+    for line in body:
+        words = line.lower().split()
+        if words[0].startswith("x") and len(words) > 5 and words[2] in ("inp", "inn"):
+            devices[words[2]] = (words[0], words[5])
+    if set(devices) != {"inp", "inn"}:
+        raise ModelError(f"{ota}: no input device on both inp and inn")
+    gates = {}
+    for line in runfiles.subckt(Path(top).read_text(), "colnotch")[1]:
+        words = line.lower().split()
+        if words[-1] != "colnotch_ota":
+            continue
+        pins = dict(zip(ports, words[1:-1]))
+        for pin, (device, device_model) in devices.items():
+            if pins.get(pin) in NODES:
+                gates[pins[pin]] = (words[0], device, device_model)
+    missing = [node for node in NODES if node not in gates]
+    if missing:
+        raise ModelError(f"{top}: no OTA input on {', '.join(missing)}")
+    return gates
+
+
+def gate_path(instance, device, device_model):
+    """ngspice's path of the kit transistor inside one OTA input device, as the OTA deck names it."""
+    return f"m.{instance}.{device}.m{device_model}"
+
+
+def wire_loads(top=TOP):
+    """{summing node: F} of the top level's estimated wire capacitors on the summing nodes."""
+    loads = dict.fromkeys(NODES, 0.0)
+    for line in runfiles.subckt(Path(top).read_text(), "colnotch")[1]:
+        words = line.lower().split()
+        if not words[0].startswith("c"):
+            continue
+        if len(words) < 4:
+            raise ModelError(f"{top}: capacitor line '{line}' is garbled")
+        nets = set(words[1:3])
+        for node in NODES:
+            if node in nets:
+                if not nets - {node} <= {"vss", "0"}:
+                    raise ModelError(f"{top}: {words[0]} joins {node} to a net other than ground")
+                loads[node] += spice_value(words[3])
+    return loads
 
 
 def small_signal_gain(table):
@@ -150,14 +231,17 @@ def small_signal_gain(table):
 
 # Parameter file
 
-def parameter_text(vcm, values, loads, tables):
-    """The model's parameter file: capacitances and node loads in F, OTA offsets and gain tables."""
+def parameter_text(vcm, matrix, loads, tables):
+    """The model's parameter file: the charge matrix in F per volt, each node's loads in F in
+    both phases, OTA offsets and gain tables."""
     lines = [f"vcm {vcm:.17e}"]
-    for role in ROLES:
-        for side in SIDES:
-            lines.append(f"{role}_{side} {values[side][role]:.17e}")
-    for node in ("s1p", "s1n", "s2p", "s2n"):
-        lines.append(f"load_{node} {loads[node]:.17e}")
+    for index, kind in enumerate(("unswitched", "switched")):
+        for terminal in TERMINALS:
+            for node in NODES:
+                lines.append(f"{kind}_{terminal}_{node} {matrix[terminal, node][index]:.17e}")
+    for node in NODES:
+        lines.append(f"transfer_load_{node} {loads['transfer'][node]:.17e}")
+        lines.append(f"hold_load_{node} {loads['hold'][node]:.17e}")
     for index, (offset, outputs, gains) in enumerate(tables, start=1):
         lines += [f"ota{index}_offset {offset:.17e}", f"ota{index}_points {len(outputs)}"]
         lines += [f"ota{index} {output:.17e} {gain:.17e}" for output, gain in zip(outputs, gains)]
@@ -324,33 +408,76 @@ def figures(program, folder, parameters, ideal):
              ".3f")]
 
 
+@dataclasses.dataclass(frozen=True)
+class Parameters:
+    actual: Path
+    ideal: Path
+    tables: list
+    matrix: dict
+    loads: dict
+    inputs: dict
+    wires: dict
+
+    def values(self):
+        return capbench.branch_values(self.matrix)[0]
+
+
+# The specification's least attenuation at 60.0 Hz
+NOTCH_LIMIT_DB = 46.0
+
+
+def gain_for_notch(values, loads, side, depth=NOTCH_LIMIT_DB):
+    """OTA gain in dB at which the calculator's state matrix, with one side's branches and node
+    loads, gives the notch its least depth."""
+    phases = {phase: (loads[phase][f"s1{side}"], loads[phase][f"s2{side}"]) for phase in PHASES}
+    return calc.gain_for_depth(values[side], depth, loads=phases)
+
+
+def node_loads(measured, inputs, wires):
+    """Every load on each node in both phases: the core's as measured, the OTA's input and the
+    top level's wire, which stay on the node in either phase."""
+    return {phase: {node: measured[phase][node] + inputs[node] + wires[node] for node in NODES}
+            for phase in PHASES}
+
+
 def parameters(folder, header, netlist, vdd):
-    """(parameter file, infinite-gain file, OTA tables, branch values, node loads) of this run."""
+    """This run's model parameters, written to model.par and, with ideal OTAs, to ideal.par."""
     folder = Path(folder)
-    tables = ota_tables(folder, header, netlist, vdd)
-    matrix, loads = capbench.measure(folder, header, netlist, vdd, options=CAPACITANCE_OPTIONS)
+    tables, inputs = ota_tables(folder, header, netlist, vdd)
+    matrix, measured = capbench.measure(folder, header, netlist, vdd, options=CAPACITANCE_OPTIONS)
     values, _ = capbench.branch_values(matrix)
     for side in SIDES:
         missing = [role for role in ROLES if values[side].get(role, 0) <= 0]
         if missing:
             raise ModelError(f"no positive charge measured for {', '.join(missing)} on side {side}")
+    wires = wire_loads()
+    loads = node_loads(measured, inputs, wires)
     actual, ideal = folder / "model.par", folder / "ideal.par"
-    actual.write_text(parameter_text(vdd / 2, values, loads, tables))
-    ideal.write_text(parameter_text(vdd / 2, values, loads, ideal_tables(tables)))
-    return actual, ideal, tables, values, loads
+    actual.write_text(parameter_text(vdd / 2, matrix, loads, tables))
+    ideal.write_text(parameter_text(vdd / 2, matrix, loads, ideal_tables(tables)))
+    return Parameters(actual, ideal, tables, matrix, loads, inputs, wires)
 
 
 def main():
     folder, header, netlist, vdd = runfiles.signoff_environment()
     header, netlist = header.resolve(), netlist.resolve()
-    actual, ideal, tables, values, loads = parameters(folder, header, netlist, vdd)
+    found = parameters(folder, header, netlist, vdd)
     program = build(folder)
-    for index, table in enumerate(tables, start=1):
+    for index, table in enumerate(found.tables, start=1):
         print(f"ota{index}_offset_mv = {1e3 * table[0]:+.4f}")
         print(f"ota{index}_gain_db = {20 * math.log10(small_signal_gain(table)):.3f}")
-    kz = calc.loop_coefficients(values["p"]).kz
+    print(f"ota_input_ff = {1e15 * found.inputs['s1p']:.3f}")
+    kz = calc.loop_coefficients(found.values()["p"]).kz
     print(f"kz_p = {kz:.6e}")
-    for name, value, form in figures(program, folder, actual, ideal):
+    needed = max(gain_for_notch(found.values(), found.loads, side) for side in SIDES)
+    gains = [20 * math.log10(small_signal_gain(table)) for table in found.tables]
+    print(f"gain_for_notch_limit_db = {needed:.2f}")
+    print(f"gain_margin_db = {min(gains) - needed:.2f}")
+    cross = capbench.branch_values(found.matrix)[1]
+    term, name = capbench.largest(cross)
+    print(f"cross_max_ff = {1e15 * abs(term):.4f}")
+    print(f"* largest cross term: {name}")
+    for name, value, form in figures(program, folder, found.actual, found.ideal):
         print(f"{name} = {value:{form}}")
 
 

@@ -1,11 +1,12 @@
-"""Step tracking against the difference equation of the drawn capacitors (the step bench)."""
+"""Step tracking against the difference equation of the drawn capacitors, and the real-number
+model against the same transient (the step bench)."""
 
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from colnotch import corenet, runfiles
+from colnotch import corenet, model, runfiles
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK_SOURCE = ROOT / "benches" / "step.sp"
@@ -193,17 +194,66 @@ def peaks(time, signals, period, step_time, cycles=HOLD_CYCLES):
     return [float(np.max(np.abs(signal[inside]))) for signal in signals]
 
 
+# The model on the same transient
+
+def release_cycle(time, hold, period, vdd):
+    """Cycle whose p1 ends as hold opens: the first fall of hold below half the supply."""
+    low = np.nonzero(hold < vdd / 2)[0]
+    high = np.nonzero(hold > vdd / 2)[0]
+    if high.size == 0 or low.size == 0 or low[-1] < high[0]:
+        raise runfiles.RunError("hold never opened in the run")
+    first = low[low > high[0]][0]
+    return int(np.floor(time[first] / period))
+
+
+def model_inputs(time, inputs, period, cycles):
+    """Differential input at the end of p1 and of p2 of every cycle, as the model takes it."""
+    ends = (np.arange(cycles)[:, None] + np.array([0.5, 1.0])) * period - SAMPLE_LEAD_S
+    return runfiles.sample(time, inputs, ends.ravel()).reshape(cycles, 2)
+
+
+def difference(transistors, modelled, first, cycles=HOLD_CYCLES):
+    """(worst |difference| over the held cycles in % of full scale, its cycle after the step)."""
+    if len(transistors) < first + cycles or len(modelled) < first + cycles:
+        raise runfiles.RunError("the runs hold fewer samples than the held cycles")
+    error = np.asarray(transistors[first:first + cycles]) - np.asarray(modelled[first:first + cycles])
+    worst = int(np.argmax(np.abs(error)))
+    return 100 * abs(error[worst]) / FULL_SCALE_V, worst
+
+
+def agreement(folder, header, netlist, vdd, time, output, inputs, hold, period, step_time):
+    """(worst difference in %FS, its cycle, first difference in %FS, hold's release cycle).
+
+    The model takes this run's OTA sweeps and the core's charges at this corner and sample, and
+    the transistors' input at the end of every phase. Hold opens on the same edge in both.
+    """
+    first = int(np.floor(step_time / period))
+    cycles = first + HOLD_CYCLES
+    if cycles * period > time[-1]:
+        raise runfiles.RunError("the run ends before the held cycles do")
+    transistors = runfiles.sample(time, output, (np.arange(cycles) + 1) * period - SAMPLE_LEAD_S)
+    released = release_cycle(time, hold, period, vdd)
+    found = model.parameters(folder, header, netlist, vdd)
+    program = model.build(folder)
+    modelled = model.simulate(program, folder, found.actual, model_inputs(time, inputs, period, cycles),
+                              "step", hold=released + 1)[0]
+    error, worst = difference(transistors, modelled, first)
+    return error, worst, 100 * (transistors[first] - modelled[first]) / FULL_SCALE_V, released
+
+
 def main():
     folder, header, netlist, vdd = runfiles.signoff_environment()
+    header, netlist = header.resolve(), netlist.resolve()
     devices = core_capacitors(netlist.read_text(errors="replace"))
-    log = runfiles.simulate(folder, DECK, deck(header.resolve(), netlist.resolve(), vdd, devices),
-                            LOG, (WAVES,))
+    log = runfiles.simulate(folder, DECK, deck(header, netlist, vdd, devices), LOG, (WAVES,))
     found = runfiles.figures(log, ["period_s", "step_time_s", "power_mw"])
     caps = drawn_capacitors(runfiles.printed_parameters(log, "capacitance"), devices)
-    time, (output, inputs, first) = runfiles.waveforms(folder / WAVES, 3)
+    time, (output, inputs, first, hold) = runfiles.waveforms(folder / WAVES, 4)
     error, worst, fit = tracking(time, output, inputs, caps, found["period_s"], found["step_time_s"],
                                  first)
     out1, out2 = peaks(time, [first, output], found["period_s"], found["step_time_s"])
+    modelled = agreement(folder, header, netlist, vdd, time, output, inputs, hold, found["period_s"],
+                         found["step_time_s"])
     print(f"power_mw = {found['power_mw']:.5f}")
     print(f"out1_peak_v = {out1:.4f}")
     print(f"out2_peak_v = {out2:.4f}")
@@ -213,6 +263,10 @@ def main():
     print(f"offset_fit_residual_uv = {1e6 * fit['residual']:.2f}")
     print(f"kz = {caps['p']['A'] * caps['p']['G'] / (caps['p']['D'] * caps['p']['I']):.6e}")
     print(f"error_pct = {error:.4f}")
+    print(f"hold_release_cycle = {modelled[3]}")
+    print(f"first_difference_pct = {modelled[2]:+.4f}")
+    print(f"agreement_cycle = {modelled[1]}")
+    print(f"agreement_pct = {modelled[0]:.4f}")
 
 
 if __name__ == "__main__":

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation, again for two
 cases found by a second reading of the plan (S1, S2), and once more after the first whole circuit
-had run, from its netlists, benches and runs (F1 to F7), and after the real-number model and its
-benches were built (M1, M2). Each row keeps the failing case, how much it
+had run, from its netlists, benches and runs (F1 to F7), after the real-number model and its
+benches were built (M1, M2), and once more from the model, the drawn core, the datasheet and a
+clean-clone CI run's folders (G1 to G9; G5, G8 and G9 are the transistors' own notch and THD, which
+are not worked yet and stand in the pending list). Each row keeps the failing case, how much it
 matters, what was changed, and the run or test that covers it. Severity is *blocks* where a row of the
 specification would fail, and *margin* where only margin is lost.
 
@@ -187,4 +189,70 @@ specification would fail, and *margin* where only margin is lost.
        the model benches"). CI still takes 33 minutes, which stands in the pending list.
      - The clean-clone CI run that the README names, with its wall and CPU time; the PULSE-clock
        run of the two windows, which still finds over 100 coarse edges in each.
-
+   * - G1
+     - The capacitance bench measures every terminal's charge into every summing node, but the
+       model kept only the seven named branches a side. A switched coupling from G's driven plate
+       to s2, or from o1 to s1, moves kz directly (0.1 fF costs the notch about 9 dB), and nothing
+       would have seen a drawing that added one.
+     - blocks
+     - The model solves all four summing nodes together at the end of every phase from the whole
+       measured matrix, six terminals into four nodes, switched and unswitched, cross-side
+       included. The datasheet lists the largest cross terms of the extracted core and what each
+       does to the notch (``python3 -m colnotch.crossterms``).
+     - Model tests: 0.3 fF switched from each input into its own s2 takes the model's attenuation
+       from over 90 dB to 56.9 dB, the hand calculation's figure within 0.2 dB; 1% of D from o1p to
+       s1n and from o1n to s1p moves Q as the calculator does for D less the coupling. With the
+       named branches alone the model still matches the calculator's charge equations to 1e-12 V.
+   * - G2
+     - The datasheet said that the notch depth does not depend on the OTAs and that the zeros sit
+       on the unit circle. With finite gain both integrators leak, the zeros move inside the circle
+       and the depth is about the gain plus 3 dB.
+     - blocks
+     - The README and datasheet say that kz sets the notch's frequency and the OTAs' gain its
+       depth. The model bench prints the gain that the 46 dB row needs, from the calculator's state
+       matrix with the corner's measured branches and node loads, and the margin of the OTAs'
+       gain from the model's own sweeps over it, at every corner and sample.
+     - Calculator tests of the depth at finite gain (40 dB gives 42.8 dB, 72.7 dB gives 75.3 dB)
+       and of the gain for a given depth; the model bench's ``gain_for_notch_limit_db`` and
+       ``gain_margin_db`` in every run.
+   * - G3
+     - The model took the leak of the switched capacitors themselves, but not of their node-side
+       strays, which charge to the summing node's error voltage in the transfer phase and leave
+       with it. Its tests had no plate stray.
+     - margin
+     - The capacitance bench measures each node's load in its transfer phase and in its hold
+       phase, and the model's node keeps only the hold-phase load's charge from one phase to the
+       next. On the extracted core the switched branches take about 200 fF off s1 and 150 fF off
+       s2 beyond G + C and A + E, far more than the 8 fF a plate of the calculator's estimate, so
+       the model's worst Q error over the corners rose from 0.030% to 0.056% (ff_hot), with the
+       OTAs' input capacitance of G4 included.
+     - Capacitance bench tests of the hold-phase loads on the stand-in core; model tests with 8 fF
+       a plate: the calculator's charge equations to 1e-12 V, and its Q error and the change that
+       the strays make to it, each within a tenth.
+   * - G4
+     - The model's node loads left out the OTAs' input capacitance and the top level's wire load
+       on the summing nodes.
+     - margin
+     - The model bench's OTA deck prints each input device's gate capacitance at the operating
+       point of the same corner and sample (102 fF to 129 fF over the corners), the model reads the
+       top level's wire capacitors on the summing nodes (10 fF each), and both are added to each
+       node's load in both phases.
+     - Model tests of the wire loads read from the top level, of the input device that loads each
+       summing node, and of the loads' sum.
+   * - G6
+     - The agreement bench simulated the same step transient as the step bench at every corner,
+       about a sixth of CI's CPU time.
+     - margin
+     - The step bench runs the model on its own transient, with this corner's OTA sweeps and
+       charges and with hold released on the same edge, and prints ``agreement_pct``, which the
+       locked ``model_agreement`` row reads. The agreement bench is gone.
+     - The step bench at every corner in CI; step tests of hold's release cycle, of the sampled
+       input, of the worst difference in either order and of a run too short for the held cycles.
+   * - G7
+     - ``benches/loop.sp`` said that its wire loads were the top level's, but they are two to four
+       times heavier, and the port table said that inp and inn see only unswitched capacitors,
+       though they also drive G's sampling switch.
+     - note
+     - The loop bench's comment gives both sets of loads. The port table gives both of the
+       inputs' paths.
+     - Read in the bench and the datasheet.

@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from colnotch import agreement, model, runfiles  # noqa: E402
+from colnotch import model, runfiles, step as step_bench  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RESPONSE = ROOT / "doc" / "response.png"
@@ -46,18 +46,18 @@ def response(spec):
 
 def step(spec, corner="tt"):
     """The transistors' and the model's output at the end of every p2, and their difference."""
-    folder = Path(spec) / "agreement" / corner
-    time, (output, _, _, _) = runfiles.waveforms(folder / agreement.WAVES, 4)
+    folder = Path(spec) / "step" / corner
+    time, (output, _, _, _) = runfiles.waveforms(folder / step_bench.WAVES, 4)
     modelled = np.loadtxt(folder / "step.out", ndmin=2)[:, 0]
     cycles = np.arange(len(modelled))
-    transistors = runfiles.sample(time, output, (cycles + 1) * PERIOD - agreement.SAMPLE_LEAD_S)
+    transistors = runfiles.sample(time, output, (cycles + 1) * PERIOD - step_bench.SAMPLE_LEAD_S)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True,
                                           gridspec_kw={"height_ratios": (2, 1)})
     upper.plot(cycles, transistors, ".", markersize=2.5, label="transistors")
     upper.plot(cycles, modelled, linewidth=0.9, label="model")
     upper.set(ylabel="outp - outn (V)", xlim=(20, len(cycles)), title=f"1.2 V step at {corner}")
     upper.legend(fontsize=8)
-    lower.plot(cycles, 100 * (transistors - modelled) / agreement.FULL_SCALE_V, linewidth=0.9)
+    lower.plot(cycles, 100 * (transistors - modelled) / step_bench.FULL_SCALE_V, linewidth=0.9)
     lower.set(xlabel="clock cycle", ylabel="difference (%FS)")
     for axes in (upper, lower):
         axes.grid(True, linewidth=0.3)

@@ -1,9 +1,11 @@
 // Real-number model of colnotch, the fully differential switched-capacitor notch biquad. At the
-// end of every phase it solves each summing node's charge balance, with the OTA's input voltage
-// given by its offset and its gain against output voltage, so finite gain moves Q and the notch
-// and the gain's curvature gives distortion. Capacitances, node loads and OTA curves come from a
-// parameter file that colnotch.model writes from simulations of the same corner and sample
-// (+model_parameters=FILE in place of the PARAMETERS default).
+// end of every phase it solves the charge balance of all four summing nodes at once, with every
+// charge that the capacitance bench measures from the six driven terminals into them, switched
+// and unswitched, and with each OTA's input voltage given by its offset and its gain against
+// output voltage. Finite gain moves Q and the notch, and the gain's curvature gives distortion.
+// The charge matrix, the node loads and the OTA curves come from a parameter file that
+// colnotch.model writes from simulations of the same corner and sample (+model_parameters=FILE in
+// place of the PARAMETERS default).
 
 `timescale 1ns/1ps
 
@@ -21,20 +23,49 @@ module colnotch_model #(
   output real  out1    // o1p - o1n
 );
 
-  localparam int P = 0, N = 1;
+  // Terminals and summing nodes, in the order of the parameter file
+  localparam int INP = 0, INN = 1, O1P = 2, O1N = 3, O2P = 4, O2N = 5, TERMINALS = 6;
+  localparam int S1P = 0, S1N = 1, S2P = 2, S2N = 3, NODES = 4;
+  localparam bit P1 = 1'b0, P2 = 1'b1;
 
-  // Parameters, per side
+  function automatic string terminal_name(input int t);
+    case (t)
+      INP: return "inp";
+      INN: return "inn";
+      O1P: return "o1p";
+      O1N: return "o1n";
+      O2P: return "o2p";
+      default: return "o2n";
+    endcase
+  endfunction
+
+  function automatic string node_name(input int s);
+    case (s)
+      S1P: return "s1p";
+      S1N: return "s1n";
+      S2P: return "s2p";
+      default: return "s2n";
+    endcase
+  endfunction
+
+  // Parameters
+  // Charges per volt of each terminal into each node's source, as the capacitance bench gives
+  // them: unswitched with every move of the terminal, switched with its level in the node's
+  // transfer phase. Loads are everything on a node in its transfer and in its hold phase.
   real vcm;
-  real cap_d[2], cap_g[2], cap_c[2], cap_b[2], cap_i[2], cap_a[2], cap_e[2];
-  real load1[2], load2[2];
+  real unswitched[TERMINALS][NODES], switched[TERMINALS][NODES];
+  real transfer_load[NODES], hold_load[NODES];
   real offset[2];
   int  points[2];
   real table_v[2][MAX_POINTS], table_gain[2][MAX_POINTS];
 
-  // State: each summing node's island charge, differential outputs, charges sampled in p2
-  real q1[2], q2[2];
+  // State: differential outputs, node voltages against vcmi and terminal voltages against vcm at
+  // the end of the last phase, and the terminals at the end of the last p2, where every left
+  // plate samples
   real v1, v2;
-  real sampled_in[2], sampled_out2[2];
+  real node[NODES];
+  real last[TERMINALS];
+  real sampled[TERMINALS];
 
   // Parameter file
   integer file;
@@ -77,15 +108,19 @@ module colnotch_model #(
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "colnotch_model: cannot open %s", path);
     read_value("vcm", vcm);
-    read_value("D_p", cap_d[P]); read_value("D_n", cap_d[N]);
-    read_value("G_p", cap_g[P]); read_value("G_n", cap_g[N]);
-    read_value("C_p", cap_c[P]); read_value("C_n", cap_c[N]);
-    read_value("B_p", cap_b[P]); read_value("B_n", cap_b[N]);
-    read_value("I_p", cap_i[P]); read_value("I_n", cap_i[N]);
-    read_value("A_p", cap_a[P]); read_value("A_n", cap_a[N]);
-    read_value("E_p", cap_e[P]); read_value("E_n", cap_e[N]);
-    read_value("load_s1p", load1[P]); read_value("load_s1n", load1[N]);
-    read_value("load_s2p", load2[P]); read_value("load_s2n", load2[N]);
+    for (int t = 0; t < TERMINALS; t++)
+      for (int s = 0; s < NODES; s++)
+        read_value({"unswitched_", terminal_name(t), "_", node_name(s)}, unswitched[t][s]);
+    for (int t = 0; t < TERMINALS; t++)
+      for (int s = 0; s < NODES; s++)
+        read_value({"switched_", terminal_name(t), "_", node_name(s)}, switched[t][s]);
+    for (int s = 0; s < NODES; s++) begin
+      read_value({"transfer_load_", node_name(s)}, transfer_load[s]);
+      read_value({"hold_load_", node_name(s)}, hold_load[s]);
+      if (hold_load[s] <= 0.0 || transfer_load[s] < hold_load[s])
+        $fatal(1, "colnotch_model: %s: the loads of %s are not positive or out of order",
+               path, node_name(s));
+    end
     read_ota(0);
     read_ota(1);
     read_value("end", value);
@@ -122,87 +157,99 @@ module colnotch_model #(
     return offset[ota] + v / gain;
   endfunction
 
-  // Summing node: per side, q = total e - feedback o - drive, with o = +-v/2 and
-  // vid = e_n - e_p set by the OTA; returns v and leaves the node voltages in node_p, node_n
-  real node_p, node_n;
+  // Terminal voltage against vcm, with the outputs at first (o1p - o1n) and second (o2p - o2n)
+  function automatic real terminal(input int t, input real first, input real second);
+    case (t)
+      INP: return inp - vcm;
+      INN: return inn - vcm;
+      O1P: return first / 2;
+      O1N: return -first / 2;
+      O2P: return second / 2;
+      default: return -second / 2;
+    endcase
+  endfunction
 
-  function automatic real balance(input int ota, input real q_p, q_n, drive_p, drive_n,
-                                  feedback_p, feedback_n, total_p, total_n, start);
-    real a, b, v, vid, change;
-    a = (q_n + drive_n) / total_n - (q_p + drive_p) / total_p;
-    b = 0.5 * (feedback_n / total_n + feedback_p / total_p);
-    v = start;
+  // Node voltage at the end of a phase. Its unswitched part kept its charge from the last phase,
+  // and in its transfer phase the switched branches join it with the charge of their left plates
+  // and leave again at the phase's end. s1 takes what its left plates sampled in the last p2, and
+  // s2 the levels of this p2.
+  function automatic real node_voltage(input int s, input bit phase, input real first,
+                                       input real second);
+    real charge, level;
+    bit transfer;
+    transfer = (s == S2P || s == S2N) ? phase == P2 : phase == P1;
+    charge = hold_load[s] * node[s];
+    for (int t = 0; t < TERMINALS; t++) begin
+      level = terminal(t, first, second);
+      charge += unswitched[t][s] * (level - last[t]);
+      if (transfer) charge += switched[t][s] * ((s == S1P || s == S1N) ? sampled[t] : level);
+    end
+    return charge / (transfer ? transfer_load[s] : hold_load[s]);
+  endfunction
+
+  // Both OTAs at the end of a phase: every node voltage is affine in (v1, v2), and each OTA sets
+  // the difference of its two nodes, vid1 = s1n - s1p and vid2 = s2n - s2p.
+  task automatic balance(input bit phase);
+    real start[NODES], by_first[NODES], by_second[NODES];
+    real a1, b11, b12, a2, b21, b22;
+    real r1, r2, j11, j22, slope1, slope2, determinant, change1, change2;
+    for (int s = 0; s < NODES; s++) begin
+      start[s] = node_voltage(s, phase, 0.0, 0.0);
+      by_first[s] = node_voltage(s, phase, 1.0, 0.0) - start[s];
+      by_second[s] = node_voltage(s, phase, 0.0, 1.0) - start[s];
+    end
+    a1 = start[S1N] - start[S1P];
+    b11 = by_first[S1N] - by_first[S1P];
+    b12 = by_second[S1N] - by_second[S1P];
+    a2 = start[S2N] - start[S2P];
+    b21 = by_first[S2N] - by_first[S2P];
+    b22 = by_second[S2N] - by_second[S2P];
+
     for (int iteration = 0; iteration < 50; iteration++) begin
-      vid = input_voltage(ota, v);
-      change = (a - b * v - vid) / (-b - input_slope);
-      v = v - change;
-      if (change < 1e-14 && change > -1e-14) begin
-        node_p = (q_p + drive_p + feedback_p * v / 2) / total_p;
-        node_n = (q_n + drive_n - feedback_n * v / 2) / total_n;
-        return v;
+      r1 = a1 + b11 * v1 + b12 * v2 - input_voltage(0, v1);
+      slope1 = input_slope;
+      r2 = a2 + b21 * v1 + b22 * v2 - input_voltage(1, v2);
+      slope2 = input_slope;
+      j11 = b11 - slope1;
+      j22 = b22 - slope2;
+      determinant = j11 * j22 - b12 * b21;
+      change1 = (r1 * j22 - r2 * b12) / determinant;
+      change2 = (j11 * r2 - b21 * r1) / determinant;
+      v1 -= change1;
+      v2 -= change2;
+      if (change1 < 1e-14 && change1 > -1e-14 && change2 < 1e-14 && change2 > -1e-14) begin
+        for (int s = 0; s < NODES; s++) node[s] = node_voltage(s, phase, v1, v2);
+        for (int t = 0; t < TERMINALS; t++) begin
+          last[t] = terminal(t, v1, v2);
+          if (phase == P2) sampled[t] = last[t];
+        end
+        return;
       end
     end
-    $fatal(1, "colnotch_model: OTA%0d balance did not converge", ota + 1);
-    return v;
-  endfunction
+    $fatal(1, "colnotch_model: the OTAs' balance did not converge");
+  endtask
 
-  function automatic real side(input int s, input real v);
-    return s == P ? v / 2 : -v / 2;
-  endfunction
-
-  // Hold: summing nodes at vcmi and outputs shorted, so only I keeps a charge
+  // Hold: summing nodes at vcmi and outputs shorted, while the terminals move freely
   task automatic clear();
     v1 = 0.0;
     v2 = 0.0;
-    for (int s = 0; s < 2; s++) begin
-      q1[s] = 0.0;
-      q2[s] = -cap_i[s] * signal(s);
-      sampled_in[s] = signal(s);
-      sampled_out2[s] = 0.0;
+    for (int s = 0; s < NODES; s++) node[s] = 0.0;
+    for (int t = 0; t < TERMINALS; t++) begin
+      last[t] = terminal(t, 0.0, 0.0);
+      sampled[t] = last[t];
     end
   endtask
 
-  function automatic real signal(input int s);
-    return (s == P ? inp : inn) - vcm;
-  endfunction
-
-  // End of p1: node 1 transfers, node 2 holds with B and I
+  // End of p1: s1 transfers, s2 holds
   always @(negedge clk) if (run) begin
     if (hold) clear();
-    else begin
-      // G and C bring the charge they took in p2
-      for (int s = 0; s < 2; s++)
-        q1[s] -= cap_g[s] * sampled_in[s] + cap_c[s] * sampled_out2[s];
-      v1 = balance(0, q1[P], q1[N], 0.0, 0.0, cap_d[P], cap_d[N], load1[P], load1[N], v1);
-
-      // and leave with what the node's voltage puts on them
-      q1[P] -= (cap_g[P] + cap_c[P]) * node_p;
-      q1[N] -= (cap_g[N] + cap_c[N]) * node_n;
-
-      v2 = balance(1, q2[P], q2[N], cap_i[P] * signal(P), cap_i[N] * signal(N),
-                   cap_b[P], cap_b[N], load2[P] - cap_a[P] - cap_e[P],
-                   load2[N] - cap_a[N] - cap_e[N], v2);
-    end
+    else balance(P1);
   end
 
-  // End of p2: node 2 transfers with A from o1 and E from o2, node 1 holds
+  // End of p2: s2 transfers, s1 holds, and every left plate samples
   always @(posedge clk) if (run) begin
     if (hold) clear();
-    else begin
-      v2 = balance(1, q2[P], q2[N], cap_i[P] * signal(P) + cap_a[P] * side(P, v1),
-                   cap_i[N] * signal(N) + cap_a[N] * side(N, v1),
-                   cap_b[P] + cap_e[P], cap_b[N] + cap_e[N], load2[P], load2[N], v2);
-
-      // A and E leave with their charge
-      q2[P] -= cap_a[P] * (node_p - side(P, v1)) + cap_e[P] * (node_p - side(P, v2));
-      q2[N] -= cap_a[N] * (node_n - side(N, v1)) + cap_e[N] * (node_n - side(N, v2));
-
-      // G and C sample for the next p1
-      for (int s = 0; s < 2; s++) begin
-        sampled_in[s] = signal(s);
-        sampled_out2[s] = side(s, v2);
-      end
-    end
+    else balance(P2);
   end
 
   // Hold acts without the clock: the switches are static.

@@ -445,3 +445,42 @@ def test_a_bad_table_fails_with_its_name(name, message):
         calc.read_table(path)
     assert message in str(raised.value)
     assert isinstance(raised.value, ValueError)
+
+
+# Notch depth at finite gain
+
+def test_notch_depth_is_about_the_gain_plus_3_db():
+    caps = calc.table_values(calc.read_table())
+    for gain_db, depth in ((40.0, 42.79), (72.7, 75.32)):
+        gain = 10 ** (gain_db / 20)
+        assert calc.notch_depth(caps, gain, gain) == pytest.approx(depth, abs=0.01)
+
+
+def test_state_transfer_at_infinite_gain_is_the_ideal_transfer():
+    caps = calc.table_values(calc.read_table())
+    frequencies = [20.0, 60.0, 207.0, 1000.0]
+    found = calc.state_transfer(calc.state_matrix(caps, math.inf, math.inf), frequencies)
+    assert np.max(np.abs(found - calc.transfer(caps, frequencies))) < 1e-9
+
+
+def test_gain_for_depth_inverts_notch_depth():
+    caps = calc.table_values(calc.read_table())
+    gain_db = calc.gain_for_depth(caps, 46.0)
+    assert gain_db == pytest.approx(43.27, abs=0.05)
+    gain = 10 ** (gain_db / 20)
+    assert calc.notch_depth(caps, gain, gain) == pytest.approx(46.0, abs=1e-6)
+
+
+def test_measured_loads_replace_the_stray_estimates():
+    caps = calc.table_values(calc.read_table())
+    estimate = calc.phase_loads(caps)
+    heavier = {phase: tuple(2 * value for value in pair) for phase, pair in estimate.items()}
+    assert calc.notch_depth(caps, 3000.0, 3000.0, loads=estimate) == calc.notch_depth(caps, 3000.0, 3000.0)
+    assert calc.notch_depth(caps, 3000.0, 3000.0, loads=heavier) < calc.notch_depth(caps, 3000.0, 3000.0) - 1
+    assert calc.gain_for_depth(caps, 46.0, loads=heavier) > calc.gain_for_depth(caps, 46.0) + 1
+
+
+def test_gain_for_depth_refuses_a_depth_out_of_reach():
+    caps = calc.table_values(calc.read_table())
+    with pytest.raises(ValueError):
+        calc.gain_for_depth(caps, 200.0)

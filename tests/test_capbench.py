@@ -77,6 +77,30 @@ def test_strays_to_ground_count_only_as_node_load(stand_in):
     assert figures["load_s2p"] == pytest.approx(s2 / VALUES["B"], rel=1e-5)
 
 
+def test_the_switched_branches_leave_the_node_in_its_hold_phase(stand_in):
+    # Both switched branches of a node take their capacitor, its node-side plate stray and its
+    # floor away. The coupling across G sits between G's plates, so it goes with G, while the
+    # direct coupling from inp stays on s1p.
+    figures = stand_in[2]
+    leaving1 = VALUES["C"] + VALUES["G"] + PLATE / 5 + 2 * FLOOR
+    leaving2 = VALUES["A"] + VALUES["E"] + PLATE / 5 + 2 * FLOOR
+    assert figures["switched_load_s1n_ff"] == pytest.approx(1e15 * leaving1, rel=1e-5)
+    assert figures["switched_load_s1p_ff"] == pytest.approx(1e15 * (leaving1 + COUPLE), rel=1e-5)
+    assert figures["switched_load_s2n_ff"] == pytest.approx(1e15 * leaving2, rel=1e-5)
+    assert figures["switched_load_s2p_ff"] == pytest.approx(1e15 * leaving2, rel=1e-5)
+
+
+def test_unequal_hold_loads_stay_with_their_own_nodes(tmp_path):
+    # Unequal plate strays on s1p and s1n: each node's own value must come back, not its twin's.
+    text = STAND_IN.read_text().replace("CS1P s1p 0 {plate/2}", "CS1P s1p 0 {plate}")
+    netlist = tmp_path / "unequal.spice"
+    netlist.write_text(text)
+    _, loads = measure(tmp_path, netlist)
+    hold = loads["hold"]
+    assert hold["s1p"] - hold["s1n"] == pytest.approx(PLATE / 2 + DIRECT, rel=1e-4)
+    assert hold["s1n"] == pytest.approx(VALUES["D"] + PLATE / 2 + FLOOR, rel=1e-5)
+
+
 def test_coefficients_follow_the_measured_capacitors(stand_in):
     figures = stand_in[2]
     values = VALUES
@@ -91,17 +115,6 @@ def test_coefficients_follow_the_measured_capacitors(stand_in):
 
 # Picking the worst
 
-def matrix_for(sides):
-    """A branch matrix that gives the listed {side: {role: F}} and no cross terms."""
-    matrix = {(terminal, node): [0.0, 0.0, 0.0] for terminal in capbench.TERMINALS
-              for node in capbench.NODES}
-    for (signal, node, kind), role in capbench.BRANCHES.items():
-        for side in calc.SIDES:
-            entry = matrix[f"{signal}{side}", f"{node}{side}"]
-            entry[0 if kind == "u" else 1] = capbench.SIGN[role] * sides[side][role]
-    return {key: tuple(entry) for key, entry in matrix.items()}
-
-
 def exact_caps(kz_scale):
     """Capacitors that meet the targets exactly, with kz scaled through G."""
     target = calc.targets()
@@ -114,8 +127,8 @@ def exact_caps(kz_scale):
 
 @pytest.mark.parametrize("first, second", [(1.0003, 0.9995), (0.9995, 1.0003)])
 def test_kz_error_is_the_larger_magnitude_of_either_side(first, second):
-    loads = dict.fromkeys(capbench.NODES, 1.0)
-    lines, _ = capbench.report(matrix_for({"p": exact_caps(first), "n": exact_caps(second)}), loads)
+    loads = {phase: dict.fromkeys(capbench.NODES, 1.0) for phase in capbench.PHASES}
+    lines, _ = capbench.report(capbench.matrix_of({"p": exact_caps(first), "n": exact_caps(second)}), loads)
     figures = {name: value for name, value, _ in lines}
     assert figures["kz_error_p_pct"] == pytest.approx(100 * (first - 1), abs=1e-9)
     assert figures["kz_error_n_pct"] == pytest.approx(100 * (second - 1), abs=1e-9)

@@ -115,3 +115,13 @@ def test_a_clock_that_repeats_from_its_rise_is_refused(tmp_path):
                     "vclk clk_src 0 pwl(0 0 5n {vdd} {period/2} {vdd} {period/2+5n} 0 {period} 0) r=0\n")
     with pytest.raises((AssertionError, ValueError)):
         test_the_clock_repeats_from_a_flat_point(deck)
+
+
+@pytest.mark.parametrize("deck", sorted(BENCHES.glob("*.sp")), ids=lambda path: path.name)
+def test_every_deck_runs_ngspice_on_one_thread(deck):
+    # ngspice built with OpenMP starts two threads unless told otherwise.
+    lines = [line.strip().lower() for line in deck.read_text().splitlines()]
+    control = lines.index(".control")
+    run = next(index for index in range(control, len(lines)) if lines[index] in ("run", "op") or
+               lines[index].startswith(("tran", "ac ", "noise", "dc ")))
+    assert "set num_threads=1" in lines[control:run]

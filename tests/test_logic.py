@@ -81,13 +81,23 @@ def test_parameter_text():
     lines = logic.parameter_text(values).splitlines()
     words = dict(line.split()[:2] for line in lines if not line.startswith(("ota1 ", "ota2 ")))
     assert float(words["vcm"]) == logic.VCM
-    for role in calc.ROLES:
-        for side in calc.SIDES:
-            assert float(words[f"{role}_{side}"]) == values[side][role]
     for side in calc.SIDES:
         caps = values[side]
-        assert float(words[f"load_s1{side}"]) > caps["D"] + caps["G"] + caps["C"]
-        assert float(words[f"load_s2{side}"]) > caps["B"] + caps["I"] + caps["A"] + caps["E"]
+        assert float(words[f"unswitched_o1{side}_s1{side}"]) == caps["D"]
+        assert float(words[f"switched_in{side}_s1{side}"]) == -caps["G"]
+        assert float(words[f"switched_o2{side}_s1{side}"]) == -caps["C"]
+        assert float(words[f"unswitched_o2{side}_s2{side}"]) == caps["B"]
+        assert float(words[f"unswitched_in{side}_s2{side}"]) == caps["I"]
+        assert float(words[f"switched_o1{side}_s2{side}"]) == caps["A"]
+        assert float(words[f"switched_o2{side}_s2{side}"]) == caps["E"]
+        assert float(words[f"unswitched_o1{side}_s2{side}"]) == 0.0
+        plates = 2 * calc.Strays().plate
+        moving1 = float(words[f"transfer_load_s1{side}"]) - float(words[f"hold_load_s1{side}"])
+        moving2 = float(words[f"transfer_load_s2{side}"]) - float(words[f"hold_load_s2{side}"])
+        assert moving1 == pytest.approx(caps["G"] + caps["C"] + plates, rel=1e-12)
+        assert moving2 == pytest.approx(caps["A"] + caps["E"] + plates, rel=1e-12)
+        assert float(words[f"hold_load_s1{side}"]) > caps["D"]
+        assert float(words[f"hold_load_s2{side}"]) > caps["B"] + caps["I"]
     gains = [float(line.split()[2]) for line in lines if line.startswith(("ota1 ", "ota2 "))]
     assert len(gains) == 4 and min(gains) >= 1e30
     assert float(words["ota1_offset"]) == 0.0 and float(words["ota2_offset"]) == 0.0

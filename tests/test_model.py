@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from colnotch import calc, model, runfiles
+from colnotch import calc, capbench, model, runfiles
 
 CLOCK = calc.CLOCK
 
@@ -129,9 +129,24 @@ def test_read_sweep_refuses_missing_and_garbled_files(tmp_path):
 
 # The model in Icarus
 
-def run_model(tmp_path, values, loads, tables, inputs, name="run"):
+def named(values):
+    return capbench.matrix_of({side: values for side in calc.SIDES})
+
+
+def phase_loads(values, strays):
+    loads = calc.phase_loads(values, strays)
+    return {phase: {f"s{index + 1}{side}": loads[phase][index]
+                    for index in range(2) for side in calc.SIDES} for phase in model.PHASES}
+
+
+def write_parameters(tmp_path, matrix, loads, tables, name="run"):
     parameters = tmp_path / f"{name}.par"
-    parameters.write_text(model.parameter_text(0.9, {side: values for side in calc.SIDES}, loads, tables))
+    parameters.write_text(model.parameter_text(0.9, matrix, loads, tables))
+    return parameters
+
+
+def run_model(tmp_path, matrix, loads, tables, inputs, name="run"):
+    parameters = write_parameters(tmp_path, matrix, loads, tables, name)
     program = model.build(tmp_path)
     return model.simulate(program, tmp_path, parameters, inputs, name)
 
@@ -141,21 +156,28 @@ def flat_tables(gain_value):
     return [(0.0, outputs, np.full(5, gain_value))] * 2
 
 
-def node_loads(values, strays):
-    first, second = calc.node_loads(values, strays)
-    return {"s1p": first * values["D"], "s1n": first * values["D"],
-            "s2p": second * values["B"], "s2n": second * values["B"]}
+def planted(matrix, entries):
+    """A copy of the matrix with {(terminal, node): (unswitched, switched)} added."""
+    copy = dict(matrix)
+    for key, (unswitched, switched) in entries.items():
+        old = copy[key]
+        copy[key] = (old[0] + unswitched, old[1] + switched, old[2])
+    return copy
+
+
+PLATE_STRAYS = dataclasses.replace(calc.Strays(), plate=8e-15)
 
 
 def test_model_follows_the_calculators_charge_equations(tmp_path):
+    # The node-side plate strays leave with their branches every cycle, as in the calculator's leak.
     values = caps()
-    strays = dataclasses.replace(calc.Strays(), plate=0.0)
     gain_value = 2000.0
     vin = np.r_[np.zeros(10), np.full(150, 1.2)]
-    out, _ = run_model(tmp_path, values, node_loads(values, strays), flat_tables(gain_value),
-                       np.column_stack([vin, vin]))
+    out, _ = run_model(tmp_path, named(values), phase_loads(values, PLATE_STRAYS),
+                       flat_tables(gain_value), np.column_stack([vin, vin]))
     hold = model.HOLD_CYCLES
-    expected = -calc.simulate(calc.state_matrix(values, gain_value, gain_value, strays), vin[hold - 1:])[:, 1]
+    matrix = calc.state_matrix(values, gain_value, gain_value, PLATE_STRAYS)
+    expected = -calc.simulate(matrix, vin[hold - 1:])[:, 1]
     assert np.all(out[:hold - 1] == 0)
     assert np.max(np.abs(out[hold - 1:] - expected)) < 1e-12
     # and finite gain is visible at this precision
@@ -163,15 +185,106 @@ def test_model_follows_the_calculators_charge_equations(tmp_path):
     assert np.max(np.abs(out[hold - 1:] - ideal)) > 1e-4
 
 
+def q_change(tmp_path, matrix, loads, gain_value, name):
+    """The model's Q at a flat gain over its Q with ideal OTAs, less one."""
+    program = model.build(tmp_path)
+    small = model.step(model.Q_STEP_V, model.Q_STEP_CYCLE, model.Q_STEP_CYCLE + model.Q_FIT[1] + 1)
+    window = (model.Q_STEP_CYCLE + model.Q_FIT[0], model.Q_STEP_CYCLE + model.Q_FIT[1])
+    found = []
+    for tables, label in ((flat_tables(gain_value), "finite"),
+                          (model.ideal_tables(flat_tables(gain_value)), "ideal")):
+        parameters = write_parameters(tmp_path, matrix, loads, tables, f"{name}_{label}")
+        response = model.simulate(program, tmp_path, parameters, small, f"{name}_{label}")[0]
+        found.append(model.pole_q(response, *window)[1])
+    return found[0] / found[1] - 1
+
+
+@pytest.mark.parametrize("plate", [0.0, 8e-15])
+def test_q_error_with_node_side_strays_matches_the_calculator(tmp_path, plate):
+    values = caps()
+    strays = dataclasses.replace(calc.Strays(), plate=plate)
+    gain_value = 1000.0
+    found = q_change(tmp_path, named(values), phase_loads(values, strays), gain_value, "strays")
+    expected = calc.q_error(values, gain_value, gain_value, strays)
+    assert found == pytest.approx(expected, rel=0.1)
+
+
+def test_plate_strays_move_the_q_error_as_the_calculator_does(tmp_path):
+    values = caps()
+    gain_value = 1000.0
+    bare = dataclasses.replace(calc.Strays(), plate=0.0)
+    found = [q_change(tmp_path, named(values), phase_loads(values, strays), gain_value, name)
+             for strays, name in ((bare, "bare"), (PLATE_STRAYS, "plates"))]
+    expected = [calc.q_error(values, gain_value, gain_value, strays) for strays in (bare, PLATE_STRAYS)]
+    assert found[1] - found[0] == pytest.approx(expected[1] - expected[0], rel=0.1)
+
+
+def hand_attenuation(values, switched):
+    """Attenuation at infinite gain with a switched term from the input straight into s2.
+
+    It adds (switched / I)(1 - 1/z) to the notch's numerator, which no longer vanishes at 60 Hz.
+    """
+    k = calc.loop_coefficients(values)
+    gains = []
+    for frequency in (model.NOTCH_HZ, model.REFERENCE_HZ):
+        inverse = np.exp(-2j * np.pi * frequency / CLOCK)
+        difference = 1 - inverse
+        numerator = difference ** 2 + switched / values["I"] * difference + k.kz * inverse
+        gains.append(abs(numerator / (difference ** 2 + k.damping * difference + k.kp * inverse)))
+    return 20 * math.log10(gains[1] / gains[0])
+
+
+def test_a_switched_term_from_the_input_into_s2_costs_the_notch(tmp_path):
+    values = caps()
+    loads = phase_loads(values, calc.Strays())
+    tables = model.ideal_tables(flat_tables(1e4))
+    stray = 0.3e-15
+    matrix = planted(named(values), {("inp", "s2p"): (0.0, stray), ("inn", "s2n"): (0.0, stray)})
+    program = model.build(tmp_path)
+    clean = write_parameters(tmp_path, named(values), loads, tables, "clean")
+    dirty = write_parameters(tmp_path, matrix, loads, tables, "dirty")
+    figures = {name: dict((figure[0], figure[1]) for figure in model.figures(program, tmp_path, path, path))
+               for name, path in (("clean", clean), ("dirty", dirty))}
+    assert figures["clean"]["attenuation_60hz_db"] > 90
+    assert figures["dirty"]["attenuation_60hz_db"] < 60
+    assert figures["dirty"]["attenuation_60hz_db"] == pytest.approx(hand_attenuation(values, stray), abs=0.2)
+
+
+def test_an_unswitched_cross_side_term_moves_q_as_the_calculator_says(tmp_path):
+    # o1p into s1n works against D on that side, so the loop sees D less the coupling.
+    values = caps()
+    loads = phase_loads(values, calc.Strays())
+    coupling = 0.01 * values["D"]
+    matrix = planted(named(values), {("o1p", "s1n"): (coupling, 0.0), ("o1n", "s1p"): (coupling, 0.0)})
+    program = model.build(tmp_path)
+    small = model.step(model.Q_STEP_V, model.Q_STEP_CYCLE, model.Q_STEP_CYCLE + model.Q_FIT[1] + 1)
+    window = (model.Q_STEP_CYCLE + model.Q_FIT[0], model.Q_STEP_CYCLE + model.Q_FIT[1])
+    found = []
+    for name, entries in (("clean", named(values)), ("cross", matrix)):
+        parameters = write_parameters(tmp_path, entries, loads, model.ideal_tables(flat_tables(1e4)), name)
+        found.append(model.pole_q(model.simulate(program, tmp_path, parameters, small, name)[0], *window)[1])
+    weaker = dict(values, D=values["D"] - coupling)
+    expected = [calc.corner_q(values)[1], calc.corner_q(weaker)[1]]
+    assert found[1] / found[0] - 1 == pytest.approx(expected[1] / expected[0] - 1, rel=1e-3)
+    assert abs(found[1] / found[0] - 1) > 1e-3
+
+
 def test_model_refuses_a_garbled_parameter_file(tmp_path):
     values = caps()
     parameters = tmp_path / "bad.par"
-    text = model.parameter_text(0.9, {side: values for side in calc.SIDES},
-                                node_loads(values, calc.Strays()), flat_tables(1e4))
-    parameters.write_text(text.replace("G_n", "G_x"))
+    text = model.parameter_text(0.9, named(values), phase_loads(values, calc.Strays()), flat_tables(1e4))
+    parameters.write_text(text.replace("switched_inn_s1n", "switched_inn_s1x"))
     program = model.build(tmp_path)
     with pytest.raises(runfiles.RunError):
         model.simulate(program, tmp_path, parameters, np.zeros((20, 2)), "bad")
+
+
+def test_model_refuses_a_hold_load_over_the_transfer_load(tmp_path):
+    values = caps()
+    loads = phase_loads(values, calc.Strays())
+    loads["hold"]["s2n"] = 2 * loads["transfer"]["s2n"]
+    with pytest.raises(runfiles.RunError):
+        run_model(tmp_path, named(values), loads, flat_tables(1e4), np.zeros((20, 2)))
 
 
 def test_model_refuses_an_output_outside_the_swept_range(tmp_path):
@@ -179,15 +292,14 @@ def test_model_refuses_an_output_outside_the_swept_range(tmp_path):
     tables = [(0.0, np.linspace(-0.1, 0.1, 5), np.full(5, 1e4))] * 2
     vin = np.r_[np.zeros(10), np.full(40, 1.2)]
     with pytest.raises(runfiles.RunError):
-        run_model(tmp_path, values, node_loads(values, calc.Strays()), tables, np.column_stack([vin, vin]))
+        run_model(tmp_path, named(values), phase_loads(values, calc.Strays()), tables,
+                  np.column_stack([vin, vin]))
 
 
 def test_frequency_response_matches_the_ideal_transfer(tmp_path):
     values = caps()
-    parameters = tmp_path / "ideal.par"
     tables = model.ideal_tables(flat_tables(1e4))
-    parameters.write_text(model.parameter_text(0.9, {side: values for side in calc.SIDES},
-                                               node_loads(values, calc.Strays()), tables))
+    parameters = write_parameters(tmp_path, named(values), phase_loads(values, calc.Strays()), tables, "ideal")
     program = model.build(tmp_path)
     frequencies = np.array([20.0, 60.0, 61.0, 207.0, 1000.0, 10e3])
     found = model.frequency_response(program, tmp_path, parameters, frequencies, settle=20)
@@ -195,3 +307,47 @@ def test_frequency_response_matches_the_ideal_transfer(tmp_path):
     expected = -calc.transfer(values, frequencies)
     assert np.max(np.abs(found - expected)) < 1e-9
     assert abs(found[1]) < 1e-3 * abs(found[4])
+
+
+# Loads that the core's bench does not see
+
+def test_wire_loads_of_the_top_level():
+    assert model.wire_loads() == {node: pytest.approx(10e-15, rel=1e-12) for node in model.NODES}
+
+
+def test_wire_loads_refuse_a_garbled_value(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt colnotch vdd vss s1p s1n s2p s2n\ncws1p s1p vss 10q\n.ends colnotch\n")
+    with pytest.raises(runfiles.RunError):
+        model.wire_loads(top)
+
+
+def test_wire_loads_refuse_a_capacitor_between_two_signals(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt colnotch vdd vss s1p s1n s2p s2n\ncx s1p o1n 10f\n.ends colnotch\n")
+    with pytest.raises(runfiles.RunError):
+        model.wire_loads(top)
+
+
+@pytest.mark.parametrize("word, value", [("10f", 10e-15), ("1.5P", 1.5e-12), ("2meg", 2e6), ("3", 3.0)])
+def test_spice_values(word, value):
+    assert model.spice_value(word) == pytest.approx(value, rel=1e-12)
+
+
+def test_each_summing_node_sees_the_input_of_its_own_ota():
+    # The filter wires OTA1's inn to s1p and its inp to s1n, and OTA2's likewise to s2.
+    gates = model.input_gates()
+    assert {node: gate[:2] for node, gate in gates.items()} == {
+        "s1p": ("xota1", "xin"), "s1n": ("xota1", "xip"),
+        "s2p": ("xota2", "xin"), "s2n": ("xota2", "xip")}
+    assert model.gate_path(*gates["s1p"]) == "m.xota1.xin.msky130_fd_pr__pfet_01v8_lvt"
+
+
+def test_node_loads_add_the_ota_input_and_the_wire_in_both_phases():
+    measured = {"transfer": {node: 2e-12 for node in model.NODES},
+                "hold": {node: 1e-12 for node in model.NODES}}
+    inputs = dict(zip(model.NODES, (1e-13, 2e-13, 3e-13, 4e-13)))
+    wires = dict.fromkeys(model.NODES, 1e-14)
+    loads = model.node_loads(measured, inputs, wires)
+    assert loads["transfer"]["s2p"] == pytest.approx(2e-12 + 3e-13 + 1e-14, rel=1e-12)
+    assert loads["hold"]["s1n"] == pytest.approx(1e-12 + 2e-13 + 1e-14, rel=1e-12)

@@ -229,3 +229,51 @@ def test_a_step_of_half_the_full_scale_fails():
     time, output, inputs, stage = waveform()
     with pytest.raises(runfiles.RunError, match="full-scale"):
         track(time, output, inputs * 0.5, stage)
+
+
+# The model on the same transient
+
+def test_hold_release_is_the_cycle_of_its_first_fall():
+    time = np.arange(0, 20 * PERIOD, PERIOD / 100)
+    hold = np.where((time > 2 * PERIOD) & (time < 9.5 * PERIOD), 1.8, 0.0)
+    assert step.release_cycle(time, hold, PERIOD, 1.8) == 9
+
+
+@pytest.mark.parametrize("hold", [np.zeros(2000), np.full(2000, 1.8)])
+def test_a_hold_that_never_opens_fails(hold):
+    time = np.arange(2000) * PERIOD / 100
+    with pytest.raises(runfiles.RunError):
+        step.release_cycle(time, hold, PERIOD, 1.8)
+
+
+def test_the_model_takes_the_input_at_the_end_of_each_phase():
+    time = np.arange(0, 5 * PERIOD, PERIOD / 1000)
+    inputs = time / PERIOD
+    sampled = step.model_inputs(time, inputs, PERIOD, 3)
+    lead = step.SAMPLE_LEAD_S / PERIOD
+    assert sampled == pytest.approx(np.array([[0.5, 1.0], [1.5, 2.0], [2.5, 3.0]]) - lead, abs=1e-9)
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_difference_is_the_worst_of_the_held_cycles_in_either_order(late):
+    modelled = np.zeros(60)
+    transistors = np.zeros(60)
+    transistors[15 if late else 12] = -0.0024
+    transistors[12 if late else 15] = 0.0012
+    # a larger difference before the step does not count
+    transistors[5] = 0.1
+    error, cycle = step.difference(transistors, modelled, 10, cycles=40)
+    assert error == pytest.approx(0.2, rel=1e-9)
+    assert cycle == (5 if late else 2)
+
+
+def test_difference_refuses_a_short_model_run():
+    with pytest.raises(runfiles.RunError):
+        step.difference(np.zeros(60), np.zeros(30), 10, cycles=40)
+
+
+def test_agreement_refuses_a_run_that_ends_early():
+    time = np.arange(0, 100 * PERIOD, PERIOD / 100)
+    zeros = np.zeros_like(time)
+    with pytest.raises(runfiles.RunError, match="ends before"):
+        step.agreement("unused", "unused", "unused", 1.8, time, zeros, zeros, zeros, PERIOD, STEP_TIME)

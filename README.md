@@ -2,7 +2,7 @@
 
 colnotch is a fully differential switched-capacitor notch biquad in SKY130 that removes 60 Hz mains
 hum ahead of the ADC of an instrumentation front end. It is a high-pass notch with its zeros at
-60 Hz on the unit circle, its poles at 207 Hz with a Q of 0.726, and a passband gain of 0.5, clocked
+60 Hz, its poles at 207 Hz with a Q of 0.726, and a passband gain of 0.5, clocked
 at 128 kHz. It runs from 1.62 V to 1.98 V and from -40 C to 85 C.
 
 The loop is two stray-insensitive integrators. Its technique is fan-in balance: an integrator's gain
@@ -110,15 +110,22 @@ The sequencer's own figures carry no corner. The logic bench gave no failure ove
 no unknown output after reset. The flow gave no routing, antenna or DRC violation, and a worst
 slack of 0.709 ns at the slow Liberty corner and 0.163 ns at the fast one, both hold.
 
-The model, `model/colnotch_model.sv`, solves each summing node's charge balance at the end of
-every phase. The OTA's input voltage is its offset plus its output over its gain, with the gain
-interpolated against the differential output from a DC sweep of `colnotch_ota` with its bias at
-the same corner and sample, in which servos hold the output at each of 81 levels from -0.8 V to
-0.8 V and at vcm. Each branch's capacitance and each summing node's load are measured by the
-capacitance bench's method on the extracted core in the same run, at a relative tolerance of 1e-5
-in place of the bench's 1e-6, which moves no branch by more than 2e-6 of its value. `python3 -m colnotch.model` (the
-model bench, `make model` at tt) runs both, writes the model's parameter file, and runs the model
-in Icarus:
+The model, `model/colnotch_model.sv`, solves the charge balance of all four summing nodes at once
+at the end of every phase. Each node takes the charge of every one of the six driven terminals
+(inp, inn, o1p, o1n, o2p, o2n) that the capacitance bench measures into it, switched and
+unswitched, cross-side included, so a coupling that the drawing adds anywhere between a signal and
+a summing node counts where it acts. Its unswitched part keeps its charge from one phase to the
+next, while in its transfer phase the switched branches join it and leave again with the node's
+error voltage, which is the integrators' leak. The OTA's input voltage is its offset plus its
+output over its gain, with the gain interpolated against the differential output from a DC sweep
+of `colnotch_ota` with its bias at the same corner and sample, in which servos hold the output at
+each of 81 levels from -0.8 V to 0.8 V and at vcm. The charge matrix and each summing node's load
+in its transfer and its hold phase are measured by the capacitance bench's method on the extracted
+core in the same run, at a relative tolerance of 1e-5 in place of the bench's 1e-6, which moves no
+branch by more than 2e-6 of its value. Each node's load also carries the gate capacitance of its
+OTA input device at the sweep's operating point (117 fF at tt, 102 fF to 129 fF over the corners)
+and the top level's 10 fF of estimated wire. `python3 -m colnotch.model` (the model bench, `make
+model` at tt) runs all of these, writes the model's parameter file, and runs the model in Icarus:
 
 - attenuation: coherent sines of 1.2 Vpp differential at 60.0 Hz (6400 cycles, three periods)
   and at 1 kHz (1280 cycles), each after 2500 cycles of settling, the gain at 60.0 Hz against
@@ -128,13 +135,16 @@ in Icarus:
 - THD: every harmonic of the 1 kHz record up to the Nyquist frequency;
 - output offset: the mean of the 60 Hz record, which holds whole periods.
 
-With ideal OTAs the model reproduces the calculator's charge equations to 1e-12 V, and its
-small-signal response matches the ideal transfer function to 1e-9 (tests/test_model.py). The
-agreement bench (`python3 -m colnotch.agreement`) runs the step bench's deck again, writes hold as
-well, and runs the model on the same sampled input with hold released on the same edge. At every
-corner the largest difference falls on the first sample after the step, where OTA2 slews, but
-most of it is there before the step: after hold opens the transistors' output sits about 0.5 mV
-off (0.51 mV at tt), from the switches' charge injection, which the model does not carry.
+With the named branches alone and a flat gain the model reproduces the calculator's charge
+equations, leak of 8 fF plate strays included, to 1e-12 V, and with ideal OTAs its small-signal
+response matches the ideal transfer function to 1e-9 (tests/test_model.py). A switched 0.3 fF from
+each input into its own s2, planted in a test, takes its notch from over 90 dB to 56.9 dB, as a
+hand calculation gives. The step bench runs the model on its own transient: it writes hold as
+well, and runs the model with this corner's parameters on the same sampled input, with hold
+released on the same edge. At every corner the largest difference falls within a few cycles of the
+step, where OTA2 slews, but most of it is there before the step: after hold opens the transistors'
+output sits about 0.5 mV off (0.51 mV at tt), from the switches' charge injection, which the model
+does not carry.
 
 The untrimmed output offset from the model over 8 mismatch samples is -1.78 mV to +1.89 mV at tt
 and within -1.86 mV to +1.90 mV at every corner, from the OTAs' offsets alone. The step bench's fit

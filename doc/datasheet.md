@@ -1,15 +1,17 @@
 # colnotch datasheet
 
 colnotch is a fully differential switched-capacitor notch biquad in SKY130 that takes 60 Hz mains
-hum out of a signal ahead of an instrumentation ADC. It is a high-pass notch: its zeros sit on the
-unit circle at 60 Hz, its poles at 207 Hz with a Q of 0.726, and its passband gain is 0.5. It is
-clocked at 128 kHz and runs from 1.62 V to 1.98 V and from -40 C to 85 C.
+hum out of a signal ahead of an instrumentation ADC. It is a high-pass notch: its zeros sit at
+60 Hz, its poles at 207 Hz with a Q of 0.726, and its passband gain is 0.5. It is clocked at
+128 kHz and runs from 1.62 V to 1.98 V and from -40 C to 85 C.
 
     H(z) = (I/B) [(1 - 1/z)^2 + kz/z] / [(1 - 1/z)^2 + (E/B)(1 - 1/z) + kp/z]
 
-with I/B = 0.5, kz = 8.674e-6, kp = 1.040e-4 and E/B = 0.01409. The notch is set by the ratio kz of
-the drawn capacitors, so its depth does not depend on the OTAs, and its frequency moves by half
-of any error in kz.
+with I/B = 0.5, kz = 8.674e-6, kp = 1.040e-4 and E/B = 0.01409. The ratio kz of the drawn
+capacitors sets the notch's frequency, which moves by half of any error in kz. The OTAs' gain sets
+its depth: at infinite gain the zeros lie on the unit circle, but with finite gain both
+integrators leak, the zeros move inside the circle and the depth is about the gain plus 3 dB (see
+"Notch depth and OTA gain").
 
 ## Ports
 
@@ -20,7 +22,7 @@ of any error in kz.
 | vcm | input | vdd/2 | output common mode, normally the ADC's reference |
 | en | input | CMOS, vdd | enable, asynchronous; must be low while vdd ramps |
 | clk | input | CMOS, vdd, 128 kHz | sampling clock, 50% duty cycle |
-| inp, inn | input | common mode vcm, 1.2 V differential full scale | signal input, seen by unswitched capacitors |
+| inp, inn | input | common mode vcm, 1.2 V differential full scale | signal input, into the unswitched I and through a transmission gate onto G's left plate in p2 |
 | outp, outn | output | common mode vcm, 0.6 V differential | filtered output, valid at the end of p2 (clk low) |
 
 ## Operating conditions
@@ -135,21 +137,58 @@ The model has no charge injection. The transistors, with mismatch in every devic
 signoff/colnotch.toml step --corner tt --samples 8`, started 2026-12-24 16:26 UTC), so a system
 that needs the offset below a few millivolts must calibrate it out after the ADC.
 
+## Notch depth and OTA gain
+
+kz sets where the notch lies and the OTAs' gain sets how deep it is. Each integrator leaks
+because its summing node sits at -Vout/A, and every switched branch carries that error voltage
+off the node once a cycle, so the zeros move just inside the unit circle. The depth is then
+about the gain plus 3 dB: the calculator's state matrix gives 42.8 dB of notch at 40 dB of gain
+and 75.3 dB at 72.7 dB. With the branches and node loads measured on the extracted core, the 46 dB
+row needs about 44.4 dB of gain. The model bench prints that figure and the margin of the smaller
+OTA gain from its own sweeps over it, at every corner and mismatch sample (run A2):
+
+| Corner | OTA gain at the output CM (dB) | Gain for 46 dB of notch (dB) | Margin (dB) | Least margin over 8 samples (dB) |
+|---|---|---|---|---|
+| tt | 72.72 | 44.43 | 28.29 | 28.09 |
+| ss_cold | 73.20 | 44.26 | 28.95 | 28.73 |
+| ss_hot | 72.99 | 44.26 | 28.74 | 28.59 |
+| ff_hot | 71.72 | 44.61 | 27.11 | 26.93 |
+
+Mismatch of G and A (about 0.1% a side) takes a little more off the worst sample, whose notch is
+72.53 dB (tt, sample 8).
+
+## Cross terms
+
+The capacitance bench measures the charge of every driven terminal into every summing node, and
+the model takes all of them. The terms that belong to no branch are coupling between the drawn
+leads. The largest on the extracted core at tt, and what removing each from the model does to the
+notch (`make crossterms`, run on the tt folder of run A2):
+
+CROSSTERMS
+
+The cross-side couplings from o1 into s1 work against D and those from the inputs into s2 against
+I, so both raise kz, by about 0.02% in all, which brings it towards its target. The switched
+cross terms measure 0.03 fF or less. A switched 0.3 fF from each input into its own s2 would take
+the notch to about 57 dB.
+
 ## Q and OTA gain
 
-The calculator gives dQ/Q = -1.24/A with both OTAs at gain A. Two terms add up to it. Each
-summing node's gain error scales every coefficient on it, and Q moves by half the difference of
-the two nodes' errors. Node 2 carries I all the time, so its load is 1.54 B against 1.04 D on
-node 1 (capacitance bench, extracted core), which raises Q by 0.25/A. Each switched capacitor also leaves Cs Vo/A behind in every
-cycle, a leak that lowers Q by 1.49/A. Fan-in balance gives both nodes the same set of switches,
-so their junctions and injected charge, and the way these drift with temperature, land alike on
-both. At these capacitor sizes a few femtofarads of junction move Q by about 1e-7, so the balance
-keeps the node-error term at the 0.25/A that I sets and cannot cancel the leak. Nulling the leak
-with load would take the node-error term to 1.49/A, that is about 30 pF (150 units) more of
-unswitched capacitance on node 2 a side, which we do not spend. The q_error row is
-therefore held by the OTAs' gain: 71.7 dB to 73.2 dB at the output common mode gives a Q error of
-0.025% to 0.030% in the model, a quarter to a third of the 0.1% limit, and the calculator's
--1.24/A gives 0.029% at 72.7 dB.
+With both OTAs at gain A, Q moves by -2.0/A in the model at tt (-0.0467% at 72.7 dB, run A2), and
+the calculator's state matrix with the same branches and node loads gives -2.04/A. Two terms add
+up to it. Each summing node's gain error scales every coefficient on it, and Q moves by half the
+difference of the two nodes' errors. Node 2 carries I all the time, so its load is 1.56 B against
+1.04 D on node 1 in the transfer phase, which raises Q by 0.25/A. The leak lowers it by 2.30/A.
+Every switched branch leaves with its capacitor and its node-side strays charged to the node's
+error voltage, and on the extracted core those strays are about 100 fF a branch on s1 and 75 fF on
+s2 (the leads to the switch band and the simulator's 20 fF floor on every node) beside G + C of
+1.25 pF and A + E of 0.22 pF. The calculator's estimate of 8 fF a plate gives -1.24/A. Fan-in
+balance gives both nodes the same set of switches, so their junctions and injected charge, and
+the way these drift with temperature, land alike on both. At these capacitor sizes a few
+femtofarads of junction move Q by about 1e-7, so the balance keeps the node-error term at the
+0.25/A that I sets and cannot cancel the leak. Nulling the leak with load would take the
+node-error term to 2.30/A, about 55 pF (4.6 B) of unswitched capacitance more on node 2 a side, which we do
+not spend. The q_error row is therefore held by the OTAs' gain: 71.7 dB to 73.2 dB at the output
+common mode gives a Q error of 0.042% to 0.056% in the model, about half of the 0.1% limit.
 
 ## Layout
 

@@ -207,3 +207,40 @@ ms, 5 ns early, so every edge window missed its edge and the run reported 1006 c
 ff_hot (`signoff sim signoff/colnotch.toml sequence --corner ff_hot --at window=0,1`, started 21:04). The row failed
 as it should for a check that cannot find its edges. Fix: the windows start on round times,
 15.625 ms and 19.625 ms, which six digits hold exactly.
+
+## Model without the cross terms and the switched strays' leak
+
+The model kept only the seven named branches a side of the capacitance bench's matrix, took the
+leak of the switched capacitors but not of their node-side strays, and left the OTAs' input
+capacitance and the top level's wire load off the summing nodes. Its notch was 0.4 dB to 1.4 dB
+deeper and its Q error 40% to 47% smaller than with all of these. Cause: the strays had been
+estimated at 8 fF a plate, but on the extracted core the switched branches take about 200 fF off
+s1 and 150 fF off s2 beyond G + C and A + E (about 100 fF and 75 fF a branch, 20 fF of each the
+simulator's floor, the rest the drawn leads to the switch band). Fix: the model solves all four
+summing nodes at once from the whole measured matrix, the capacitance bench measures each node's
+load in its hold phase as well, and the OTAs' gate capacitance and the wire loads are added to
+both. The figures of the model bench before (run A of the README at 237e6cc) and after (`signoff
+sim signoff/colnotch.toml model -j 2`, started 2026-12-25 05:38 UTC, the same figures as run B):
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| attenuation at 60.0 Hz, nominal (dB), before / after | 74.24 / 73.89 | 75.86 / 74.88 | 75.57 / 74.64 | 74.42 / 73.07 |
+| attenuation at 60.0 Hz, worst of 8 samples (dB), before / after | 72.32 / 72.53 | 74.44 / 74.27 | 74.19 / 74.04 | 73.33 / 72.66 |
+| Q error (%), before / after | 0.0265 / 0.0467 | 0.0251 / 0.0416 | 0.0257 / 0.0426 | 0.0297 / 0.0561 |
+| THD at 1 kHz (dBc), before / after | -125.4 / -125.3 | -124.5 / -124.4 | -114.2 / -114.1 | -126.4 / -126.3 |
+
+The untrimmed output offset over the 8 samples went from -1.78 mV to +1.89 mV at tt to -2.05 mV to
++2.18 mV, and over every corner from within -1.86 mV to +1.90 mV to within -2.11 mV to +2.21 mV. It
+grows with the switched load on s1, since each OTA's offset leaves the node on every switched
+branch. The cross terms alone make the notch 0.62 dB deeper at tt (73.27 dB without
+them, `python3 -m colnotch.crossterms` on the tt folder of the run above), because the largest of
+them, o1p into s1n and inp into s2n, raise kz by about 0.02% towards its target. The model's
+agreement with the transistors' step is given in the README, from run B.
+
+## Clocked decks ran ngspice on two threads
+
+The step, enable, sequence and supply-ramp decks had no `set num_threads=1`, and ngspice built with
+OpenMP then runs two threads. With the machine loaded by other simulations, as in CI, the second
+thread spun: the step deck at tt took 660 s of CPU on two threads against 283 s on one, with the
+same waveforms to the last digit (both runs side by side, outside signoff, started 2026-12-25 05:43
+UTC). Fix: every deck sets one thread before it runs, and a deck test refuses one that does not.
