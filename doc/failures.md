@@ -165,8 +165,24 @@ cycles and the step error was 8.37%. In one 3.5 ns step, in which p1 rose by 1 V
 master, slave and D nodes all went to the other state, while en stayed high. No circuit path
 reaches the cell from p1 with ideal supplies, so ngspice's Newton solution of the bistable cell
 jumped. trtol 3 or 1, reltol 5e-4 or 3e-4 and gear integration each avoid it in a rerun of that
-deck, at 1.5 to 2.6 times the CPU time. Not mended yet, because each of them would nearly double
-the time of CI, and listed in `signoff/pending`.
+deck, at 1.5 to 2.6 times the CPU time, which would nearly double the time of CI.
+
+Fix: the step deck damps the trapezoidal rule slightly (`.option xmu=0.49` in `benches/step.sp`,
+which the agreement bench shares). Sample 7's deck, rerun with ngspice in a copy of its run folder,
+then keeps hold_n high to the end and gives 0.0198%, in 261 s of CPU against 267 s for the same
+deck without the option run beside it. The sparse solver (1.26 times the CPU) and chgtol 1e-17
+(1.13 times) avoid the reset too. At nominal tt the option moves the step error from 0.0158% to
+0.0160% and the power from 0.18645 mW to 0.18647 mW. With it, all eight samples track within
+0.0157% to 0.0208% (`signoff sim signoff/colnotch.toml step --corner tt --samples 8 -j 3 --out
+build/signoff/mismatch/step`, started 2026-12-25 06:12:46 UTC).
+
+Note that the margin stays thin, because the deck still steps over the phase edges. p1 rises
+with no time point between 10% and 90% of its swing, and each p1 edge kicks hold_n down by 0.08 V
+to 0.12 V in the bench, with or without the option. The nominal deck cut to 11 cycles shows a
+kick of 0.28 V at a 0.5 ns step limit (174 000 points) and 0.29 V with trtol 1 and reltol 1e-4,
+where p1's edge takes 32 points, and p2's edge lifts hold_n to about 2.0 V in both. So the kick
+belongs to the circuit and not to the solver. Its path was not traced, and 1.51 V is still a
+high for the logic.
 
 ## Sign-off run of 39 minutes with the model benches
 
