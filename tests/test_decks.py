@@ -119,7 +119,8 @@ def test_a_clock_that_repeats_from_its_rise_is_refused(tmp_path):
 
 @pytest.mark.parametrize("deck", sorted(BENCHES.glob("*.sp")), ids=lambda path: path.name)
 def test_every_deck_runs_ngspice_on_one_thread(deck):
-    # ngspice built with OpenMP starts two threads unless told otherwise.
+    # signoff's start-up file sets one thread, but a deck rerun by hand in its run folder would
+    # otherwise start two, as ngspice built with OpenMP does.
     lines = [line.strip().lower() for line in deck.read_text().splitlines()]
     control = lines.index(".control")
     run = next(index for index in range(control, len(lines)) if lines[index] in ("run", "op") or

@@ -141,8 +141,9 @@ response matches the ideal transfer function to 1e-9 (tests/test_model.py). A sw
 each input into its own s2, planted in a test, takes its notch from over 90 dB to 56.9 dB, as a
 hand calculation gives. The step bench runs the model on its own transient: it writes hold as
 well, and runs the model with this corner's parameters on the same sampled input, with hold
-released on the same edge. At every corner the largest difference falls within a few cycles of the
-step, where OTA2 slews, but most of it is there before the step: after hold opens the transistors'
+released on the same edge. The largest difference falls on the first sample after the step, where
+OTA2 slews, at every corner but tt, where it falls five cycles later and is 0.5 uV larger, but
+most of it is there before the step: after hold opens the transistors'
 output sits about 0.5 mV off (0.51 mV at tt), from the switches' charge injection, which the model
 does not carry.
 
@@ -255,6 +256,7 @@ means that every miss is on the pending list.
     make render     # redraws doc/core_layout.png from the layout
     make clkgen     # the clock generator's bench at every corner
     make model      # the real-number model at tt: OTA sweeps, the core's capacitances, its figures
+    make crossterms # the core's largest cross terms at tt and what each does to the model's notch
     make plots      # redraws doc/response.png and doc/step.png from the last signoff run's folders
     make flow       # the sequencer through the stock OpenROAD flow, with its violations and slack
     make crossings  # every block's bench at the crossings of the ranges, once outside CI
