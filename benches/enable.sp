@@ -41,11 +41,6 @@ xdut vdd vss ibias vcm en clk inp inn outp outn colnotch
 cadcp outp 0 2p
 cadcn outn 0 2p
 
-
-* The trapezoidal rule is damped slightly (xmu under 0.5), as in the step bench, whose plain
-* rule once solved the hold flip-flop into reset on a phase edge that it stepped over.
-.option xmu=0.49
-
 .save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(vcm)
 .tran 2n {tend} 0 200n
 

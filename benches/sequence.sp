@@ -47,11 +47,6 @@ cp2dn p2d_n vss 1.15p
 chold hold vss 150f
 choldn hold_n vss 150f
 
-
-* The trapezoidal rule is damped slightly (xmu under 0.5), as in the step bench, whose plain
-* rule once solved the hold flip-flop into reset on a phase edge that it stepped over.
-.option xmu=0.49
-
 .save v(hold) v(run) v(p1)
 * A 1.5 us step limit keeps the idle 15.6 ms cheap and stays under the quarter period between
 * the clock's repeat point and its next edge.

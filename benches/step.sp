@@ -41,10 +41,6 @@ xdut vdd vss ibias vcm en clk inp inn outp outn colnotch
 cadcp outp 0 2p
 cadcn outn 0 2p
 
-* The trapezoidal rule is damped slightly (xmu under 0.5). ngspice steps over the phase edges,
-* and with the plain rule one such step solved the hold flip-flop into reset in a mismatch sample.
-.option xmu=0.49
-
 .save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(inp) v(inn) v(xdut.hold) i(vsup)
 .tran 2n {tend} 0 200n
 

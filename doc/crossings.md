@@ -315,8 +315,41 @@ and every clock edge was resolved in 9 or more steps. The supplies are ideal and
 the sequencer, so no circuit path can flip the cell. ngspice's Newton solution landed in the
 other state of the bistable cell. The same deck with trtol 3, trtol 1, reltol 5e-4, reltol 3e-4 or
 gear integration (17:12 and 17:24) does not reset, at 1.5 to 2.6 times the CPU time (404 to 704 s
-against 267 s). None of these is adopted yet, because they would cost CI about as much again, and
-the failure stays on the pending list.
+against 267 s). None of these was adopted, because they would cost CI about as much again. A
+cheaper setting was tried later and withdrawn (next section).
+
+### Step, with the damped trapezoidal rule
+
+With the trapezoidal rule damped slightly (`.option xmu=0.49`, since withdrawn, see the design
+failures, "Hold flip-flop solved into reset in one mismatch sample"), sample 7's deck kept hold_n
+high to the end. The whole bench was then run at tt with 8 samples twice: once with the
+transistors' step alone (at c84784d, started 2026-12-25 06:12:46, 2222 s of CPU), and once with
+the model run on each sample's transient as well. Run: `signoff sim signoff/colnotch.toml step
+--corner tt --samples 8 -j 3 --out build/signoff/mismatch/step` at fa930f0, started 2026-12-25
+06:51:36, 14 min and 2488 s of CPU. Both give the same transistor figures, which are:
+
+| Sample (seed) | Error (%FS) | At cycle | Power (mW) | Settled output offset (mV) | kz | Model against transistors (%FS) | At cycle |
+|---|---|---|---|---|---|---|---|
+| nominal | 0.0160 | 0 | 0.18647 | -0.01 | 8.6745e-6 | 0.0435 | 2 |
+| 1 | 0.0172 | 191 | 0.19059 | -4.53 | 8.6821e-6 | 0.678 | 62 |
+| 2 | 0.0157 | 0 | 0.18958 | -2.04 | 8.6679e-6 | 0.158 | 0 |
+| 3 | 0.0163 | 0 | 0.18227 | -6.36 | 8.6766e-6 | 0.607 | 199 |
+| 4 | 0.0208 | 159 | 0.18446 | -0.26 | 8.6865e-6 | 0.674 | 22 |
+| 5 | 0.0188 | 185 | 0.18590 | -2.24 | 8.6482e-6 | 0.344 | 199 |
+| 6 | 0.0190 | 169 | 0.18626 | 1.37 | 8.6749e-6 | 0.267 | 24 |
+| 7 | 0.0198 | 173 | 0.18985 | 4.32 | 8.6687e-6 | 0.454 | 0 |
+| 8 | 0.0165 | 0 | 0.18552 | -2.04 | 8.6560e-6 | 0.469 | 4 |
+
+Every sample tracked within 0.021%. The option was nonetheless withdrawn, because in the next
+clean-clone CI run it made the sequencer assert hold again at cycle 51 of the step bench at
+ss_cold, without mismatch. Sample 7 with the plain rule stays on the pending list.
+
+The last two columns are the step bench's agreement figure in each sample. They are large
+because the model follows the offsets of the OTA sweep's own mismatch draw, not those of the
+filter's OTAs, and carries no charge injection, while the transistors settle to -6.4 mV to
++4.3 mV here. The locked agreement row is judged at nominal only, where it is 0.0435% with the
+option and 0.0437% without, and this miss stands in the pending list. Samples 2 and 8 share
+-2.04 mV by coincidence, since their offsets before the step are 0.83 mV and 3.94 mV.
 
 ### Enable
 

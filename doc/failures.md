@@ -167,16 +167,21 @@ reaches the cell from p1 with ideal supplies, so ngspice's Newton solution of th
 jumped. trtol 3 or 1, reltol 5e-4 or 3e-4 and gear integration each avoid it in a rerun of that
 deck, at 1.5 to 2.6 times the CPU time, which would nearly double the time of CI.
 
-Fix: the step deck damps the trapezoidal rule slightly (`.option xmu=0.49` in `benches/step.sp`,
-which the agreement bench shares). Sample 7's deck, rerun with ngspice in a copy of its run folder,
-then keeps hold_n high to the end and gives 0.0198%, in 261 s of CPU against 267 s for the same
-deck without the option run beside it. The sparse solver (1.26 times the CPU) and chgtol 1e-17
-(1.13 times) avoid the reset too. At nominal tt the option moves the step error from 0.0158% to
-0.0160% and the power from 0.18645 mW to 0.18647 mW. With it, all eight samples track within
-0.0157% to 0.0208% (`signoff sim signoff/colnotch.toml step --corner tt --samples 8 -j 3 --out
-build/signoff/mismatch/step`, started 2026-12-25 06:12:46 UTC).
+Attempt, withdrawn: the step deck damped the trapezoidal rule slightly (`.option xmu=0.49`), and so
+did the enable, sequence and supply-ramp decks. Sample 7's deck, rerun with ngspice in a copy of
+its run folder, then kept hold_n high to the end and gave 0.0198%, in 261 s of CPU against 267 s
+for the same deck without the option run beside it. The sparse solver (1.26 times the CPU) and
+chgtol 1e-17 (1.13 times) avoid the reset too. At nominal tt the option moved the step error from
+0.0158% to 0.0160% and the power from 0.18645 mW to 0.18647 mW, and all eight samples at tt tracked
+within 0.0157% to 0.0208% (`signoff sim signoff/colnotch.toml step --corner tt --samples 8 -j 3
+--out build/signoff/mismatch/step`, started 2026-12-25 06:12:46 UTC, and again with the model in
+the bench at 06:51:36, Crossings, "Mismatch"). The enable and sequence benches kept their figures
+at every corner. But in the clean-clone `.ci/run` started 07:10:34 at 91960d4, the step bench at
+ss_cold without mismatch asserted hold again at cycle 51 and held the integrators for 8 cycles
+(35.9%FS), which it had never done with the plain rule. So the option moves the failure rather
+than removing it, and it was taken out of every deck again. The item stays in the pending list.
 
-Note that the margin stays thin, because the deck still steps over the phase edges. p1 rises
+The margin is thin in any case, because the deck steps over the phase edges. p1 rises
 with no time point between 10% and 90% of its swing, and each p1 edge kicks hold_n down by 0.08 V
 to 0.12 V in the bench, with or without the option. The nominal deck cut to 11 cycles shows a
 kick of 0.28 V at a 0.5 ns step limit (174 000 points) and 0.29 V with trtol 1 and reltol 1e-4,
