@@ -248,6 +248,7 @@ specification would fail, and *margin* where only margin is lost.
        locked ``model_agreement`` row reads. The agreement bench is gone.
      - The step bench at every corner in CI; step tests of hold's release cycle, of the sampled
        input, of the worst difference in either order and of a run too short for the held cycles.
+       The clean-clone CI run that the README names took 13 min 48 s and 91.9 min of CPU.
    * - G7
      - ``benches/loop.sp`` said that its wire loads were the top level's, but they are two to four
        times heavier, and the port table said that inp and inn see only unswitched capacitors,

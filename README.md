@@ -78,8 +78,9 @@ wiring.
 ## Results
 
 Every figure below is from the `signoff run signoff/colnotch.toml` of the last CI run, `.ci/run` on
-a clean clone with an empty HOME, started 2026-12-24 22:19 UTC (run A, SIGNOFF PASS), unless its
-row names another run. Filter
+a clean clone with an empty HOME, started 2026-12-25 07:35 UTC (run B, SIGNOFF PASS), unless its
+row names another run. Run A is the clean-clone CI run of 2026-12-24 22:19 UTC at 237e6cc, before
+the model took the whole charge matrix. Filter
 benches simulate the core drawn and extracted (capacitance only) and the other blocks as
 schematics with estimated wire loads between them. Model rows come from the real-number model
 with each corner's OTA curves and each branch's capacitance from the extracted core. The
@@ -87,11 +88,12 @@ datasheet, `doc/datasheet.md`, gives every row with its limit and source.
 
 | Figure | Limit of the specification | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| attenuation at 60.0 Hz against 1 kHz (dB), nominal | 46 | 74.24 | 75.86 | 75.57 | 74.42 | model |
-| attenuation at 60.0 Hz, worst of 8 mismatch samples (dB) | 46 | 72.32 | 74.44 | 74.19 | 73.33 | model |
-| pole Q against infinite gain (%) | 0.1 | 0.0265 | 0.0251 | 0.0257 | 0.0297 | model |
-| THD at 1 kHz, 1.2 Vpp differential (dBc) | -60 | -125.4 | -124.5 | -114.2 | -126.4 | model |
-| model step against the transistors' (% of 1.2 V) | 0.2 | 0.0442 | 0.0341 | 0.0329 | 0.0552 | model and transistors |
+| attenuation at 60.0 Hz against 1 kHz (dB), nominal | 46 | 73.89 | 74.88 | 74.64 | 73.07 | model |
+| attenuation at 60.0 Hz, worst of 8 mismatch samples (dB) | 46 | 72.53 | 74.27 | 74.04 | 72.66 | model |
+| OTA gain over the gain that 46 dB of notch needs (dB) | | 28.29 | 28.95 | 28.74 | 27.11 | model's sweeps and calculator |
+| pole Q against infinite gain (%) | 0.1 | 0.0467 | 0.0416 | 0.0426 | 0.0561 | model |
+| THD at 1 kHz, 1.2 Vpp differential (dBc) | -60 | -125.3 | -124.4 | -114.1 | -126.3 | model |
+| model step against the transistors' (% of 1.2 V) | 0.2 | 0.0437 | 0.0338 | 0.0325 | 0.0546 | model and transistors |
 | step error (% of 1.2 V) | 0.3 at tt, 0.5 at every corner | 0.0158 | 0.0160 | 0.0193 | 0.0188 | transistors, extracted |
 | power (mW) | 0.6 at tt | 0.186 | 0.162 | 0.166 | 0.212 | transistors, extracted |
 | out1 / out2 peak on the step (V differential) | | 0.556 / 0.600 | 0.558 / 0.600 | 0.559 / 0.600 | 0.557 / 0.601 | transistors, extracted |
@@ -147,14 +149,29 @@ most of it is there before the step: after hold opens the transistors'
 output sits about 0.5 mV off (0.51 mV at tt), from the switches' charge injection, which the model
 does not carry.
 
-The untrimmed output offset from the model over 8 mismatch samples is -1.78 mV to +1.89 mV at tt
-and within -1.86 mV to +1.90 mV at every corner, from the OTAs' offsets alone. The step bench's fit
+kz sets the notch's frequency, and the OTAs' gain sets its depth. With finite gain each integrator
+leaks, because every switched branch carries the summing node's error voltage, -Vout/A, off the
+node once a cycle, and the zeros move just inside the unit circle. The depth is then about the gain
+plus 3 dB (the calculator's state matrix gives 42.8 dB at 40 dB of gain and 75.3 dB at 72.7 dB).
+The model bench prints the gain that the 46 dB row needs, from the calculator's state matrix with
+this corner's branches and node loads (44.3 dB to 44.6 dB over the corners), and the margin of the
+OTAs' gain from its own sweeps over it (the table above). With 8 fF a plate, the calculator's own
+estimate of the strays, the row would need 43.3 dB. The node-side strays of the switched branches,
+about 100 fF a branch on s1 and 75 fF on s2 on the extracted core, set most of the leak. With them,
+the OTAs' input capacitance and the cross terms, the model's notch is 0.4 dB to 1.4 dB shallower
+than in run A and its Q error 0.042% to 0.056% against 0.025% to 0.030% (see Design failures,
+"Model without the cross terms and the switched strays' leak"). The cross terms alone, the largest
+of them 9.8 fF from o1p into s1n, make the notch 0.6 dB deeper at tt (`make crossterms`, and the
+datasheet's "Cross terms").
+
+The untrimmed output offset from the model over 8 mismatch samples is -2.05 mV to +2.18 mV at tt
+and within -2.11 mV to +2.21 mV at every corner, from the OTAs' offsets alone. The step bench's fit
 over 8 other samples at tt gave -6.37 mV to +4.32 mV on the transistors, charge injection included
 (run started 2026-12-24 16:26, `doc/crossings.md`).
 
 The OTA fault (`tests/faults/ota_cascode_gate.patch`, the cascode gates on vbn) takes the OTAs'
-gain to 38.8 dB to 39.1 dB, the model's Q error to 1.23% to 1.27% and its attenuation to 41.7 dB to
-42.0 dB over the four corners, so the fault run of run A fails the Q row as it must.
+gain to 38.8 dB to 39.1 dB, the model's Q error to 2.00% to 2.26% and its attenuation to 40.6 dB to
+41.0 dB over the four corners, so the fault run of run B fails the Q row as it must.
 
 The drawn core has its own configuration, `signoff/core.toml`, with DRC, LVS and extraction and
 one row, kz within 1% of its target over 8 mismatch samples at tt, at ss, -40 C, 1.62 V with cap
@@ -219,7 +236,12 @@ at tt are recorded in `doc/crossings.md`. Every block works at the five crossing
 the offset in the reference, the step bench at tt gave 0.0160 to 0.0214 %FS on seven samples of
 eight (run started 2026-12-24 16:26). On the eighth ngspice solved the sequencer's hold flip-flop
 into reset at cycle 116 (8.37 %FS), which stands in `signoff/pending` (see Design failures, "Hold
-flip-flop solved into reset in one mismatch sample").
+flip-flop solved into reset in one mismatch sample"). A slightly damped trapezoidal rule (xmu 0.49)
+kept every sample within 0.021 %FS at tt (run started 2026-12-25 06:51), but in a clean-clone CI run
+it made the nominal step at ss_cold assert hold again at cycle 51, so it was withdrawn. In that
+8-sample run the model's step differed from the transistors' by 0.16 to 0.68 %FS, because the
+model's offsets come from its own OTA sweep's mismatch draw and it carries no charge injection.
+The locked agreement row is judged without mismatch, and this miss stands in the pending list.
 
 The benches drive the clock from a PWL source that repeats from the middle of its high phase. A
 PULSE repeats from the start of its rise, and after 2^-7 s ngspice now and then lost the
@@ -231,14 +253,40 @@ falls of run, the missed p1 pulses and the clock edges crossed in fewer than thr
 which must be zero, and the first hold, which must be 7.5 to 8.5 cycles (see Design failures,
 "Sign-off run of 39 minutes with the model benches").
 
-The whole CI of run A took 33 min 5 s on 8 cores and 240 min of user CPU (14 409 s), and both
-configurations ended SIGNOFF PASS. That is over the 30 minutes that CI aims at, and it stands in
-`signoff/pending` (see Design failures, "Sign-off run of 39 minutes with the model benches"). On a
-2-core machine the same work would take about 2 hours, at CI's limit. The runs of 8 at a time here
-take about 1.7 times as long as one run alone, so that estimate is on the high side. The
-figures and plots in this file and the datasheet, the pending list's ci-time item and the design
-failures' record of the CI times were written after run A, from its folders. No file that CI
-builds, simulates or tests changed after it.
+## CI time
+
+CI's budget is CPU, not wall time: `.ci/run` must end within 150 minutes of user and system CPU, so
+that a 2-core machine finishes well inside CI's 120 minutes, with room for the modes. Run B, at
+e032b76 on an otherwise idle machine, took 13 min 48 s on 8 cores and 91.9 min of CPU (`times` at
+its end: 91 min 12.9 s of user and 41.1 s of system time for the script's children), and both
+configurations ended SIGNOFF PASS. On 2 cores that is about 46 minutes of simulation. Run A had
+taken 33 min 5 s and 240 min of user CPU.
+
+Each bench's CPU below is the children's user and system time of one `signoff sim
+signoff/colnotch.toml BENCH -j N` over all of that bench's corners and samples (for the core,
+`signoff run signoff/core.toml -j 2`), run on 2026-12-25 with the benches as run B runs them and
+with up to five other simulations beside it, so these figures are on the high side.
+
+| Bench | Runs | CPU a run (min) | CPU in all (min) | Started (UTC), -j |
+|---|---|---|---|---|
+| step (transistors' step, OTA sweeps, capacitance runs, model) | 4 | 4.3 | 17.4 | 06:30, 4 |
+| enable | 4 | 4.9 | 19.6 | 06:36, 4 |
+| sequence | 8 | 2.8 | 22.3 | 06:12, 2 |
+| model | 36 | 0.57 | 20.4 | 06:45, 4 |
+| clkgen | 4 | 0.36 | 1.4 | 05:55, 2 |
+| flow | 1 | 1.1 | 1.1 | 05:56, 2 |
+| loop | 4 | 0.06 | 0.25 | 05:55, 2 |
+| noise | 4 | 0.04 | 0.14 | 05:55, 2 |
+| logic | 1 | 0.03 | 0.03 | 05:56, 2 |
+| core configuration (DRC, LVS, extraction, 24 capacitance runs, its fault) | | | 6.3 | 06:05, 2 |
+| sum | | | 88.9 | |
+
+The rest of run B's CPU goes to the colnotch configuration's three fault runs (the loop bench and
+the model at every corner, and the logic bench), its extraction of the core, the build and pytest.
+The step bench now carries the model's agreement, so the agreement bench's transient at every
+corner, about 36 CPU minutes of run A, is gone. The figures
+and plots in this file and the datasheet were written after run B, from its folders. No file that
+CI builds, simulates or tests changed after it.
 
 ## Set-up
 

@@ -68,12 +68,12 @@ loads. The runs are listed below the table.
 
 | Row | Limit | Typical | Worst | Source | Run |
 |---|---|---|---|---|---|
-| Attenuation at 60.0 Hz against 1 kHz (dB) | at least 46 | 74.24 | 72.32 (tt, sample 8) | model, every corner and 8 mismatch samples | A |
-| Attenuation at 60.0 Hz, stretch (dB) | at least 60 | 74.24 | 72.32 | model | A |
-| Pole Q against infinite gain (%) | at most 0.1 | 0.026 | 0.030 (ff_hot) | model | A |
-| THD at 1 kHz, 1.2 Vpp differential in (dBc) | at most -60 | -125.4 | -114.2 (ss_hot) | model | A |
-| THD at 1 kHz, stretch (dBc) | at most -70 | -125.4 | -114.2 | model | A |
-| Model step against the transistors' (%FS) | at most 0.2 | 0.044 | 0.055 (ff_hot) | model and transistors | A |
+| Attenuation at 60.0 Hz against 1 kHz (dB) | at least 46 | 73.89 | 72.53 (tt, sample 8) | model, every corner and 8 mismatch samples | A |
+| Attenuation at 60.0 Hz, stretch (dB) | at least 60 | 73.89 | 72.53 | model | A |
+| Pole Q against infinite gain (%) | at most 0.1 | 0.047 | 0.056 (ff_hot) | model | A |
+| THD at 1 kHz, 1.2 Vpp differential in (dBc) | at most -60 | -125.3 | -114.1 (ss_hot) | model | A |
+| THD at 1 kHz, stretch (dBc) | at most -70 | -125.3 | -114.1 | model | A |
+| Model step against the transistors' (%FS) | at most 0.2 | 0.044 | 0.055 (ff_hot) | model on the step bench's transistor run | A |
 | Step against the difference equation, tt (%FS) | at most 0.3 | 0.0158 | | transistors, extracted core | A |
 | Step against the difference equation, every corner (%FS) | at most 0.5 | 0.0158 | 0.0193 (ss_hot) | transistors, extracted core | A |
 | Power at tt (mW) | at most 0.6 | 0.186 | | transistors, extracted core | A |
@@ -101,8 +101,9 @@ The dynamic range is an estimate from .noise of each OTA in its phase networks p
 switched capacitor, because ngspice has no periodic noise analysis. The noise at the output is
 54.0 uV rms differential at tt and 57.1 uV at ff_hot.
 
-- A: `signoff run signoff/colnotch.toml` in `.ci/run` on a clean clone, started 2026-12-24 22:19
-  UTC. The sequence rows there are judged in two windows of 250 cycles each, late in the run.
+- A: `signoff run signoff/colnotch.toml` in `.ci/run` on a clean clone with an empty HOME,
+  started 2026-12-25 07:35 UTC at e032b76 (run B of the README). The sequence rows there are judged
+  in two windows of 250 cycles each, late in the run.
 - B: `signoff run signoff/core.toml -j 3`, started 2026-12-24 06:50 UTC.
 
 ## Response
@@ -112,7 +113,7 @@ switched capacitor, because ngspice has no periodic noise analysis. The noise at
 The model's small-signal response at each corner's nominal parameters (run A), from its response
 to an impulse once the offset has settled. The four corners lie on top of each other at this
 scale, because the capacitor ratios move by less than 0.1% between corners. The gain at 60.0 Hz is
--80.4 dB at tt and -80.4 dB to -82.0 dB over the corners, 74.3 dB to 75.9 dB below the gain at
+-80.0 dB at tt and -79.2 dB to -81.0 dB over the corners, 73.1 dB to 74.9 dB below the gain at
 1 kHz. The attenuation row measures the same ratio with coherent sines at 60.0 Hz and 1 kHz, and
 over the mismatch samples too. The gain is 0.495 at 1 kHz and 0.042 at DC (I/B kz/kp).
 
@@ -120,18 +121,21 @@ over the mismatch samples too. The gain is 0.495 at 1 kHz and 0.042 at DC (I/B k
 
 ![Step response, transistors and model](step.png)
 
-A 1.2 V differential step enters in cycle 30 at tt (run A). The transistors' output at the end of
-every p2 and the model's output on the same sampled input differ by at most 0.044% of full scale,
-and most of that difference is there before the step: the transistors' output sits 0.51 mV off
-after hold opens, from the switches' charge injection, which the model does not carry. The first
-sample after the step, where OTA2 slews, adds only 0.002% on top. At the other corners the
-difference is 0.033% to 0.055%, largest at ff_hot, again at the first sample after the step.
+A 1.2 V differential step enters in cycle 30 at tt (run A). The step bench runs the model on its
+own transient, with the corner's OTA sweeps and charges, so the two curves share one sampled input
+and one hold release. The transistors' output at the end of every p2 and the model's output differ
+by at most 0.044% of full scale, and most of that difference is there before the step: the
+transistors' output sits 0.51 mV off after hold opens, from the switches' charge injection, which
+the model does not carry. The samples after the step, where OTA2 slews, add only 0.001% on top. At
+the other corners the difference is 0.033% to 0.055%, largest at ff_hot, at the first sample after
+the step. Under mismatch the model's offsets do not follow the transistors': over 8 samples at tt
+the difference is 0.16% to 0.68% (Crossings, "Mismatch"), which stands in the pending list.
 
 ## Output offset
 
 There is no trim, so the output offset is given untrimmed. The model carries each OTA's input
 offset from its DC sweep in the same mismatch sample. Over the 8 mismatch samples the model's
-output offset is -1.78 mV to +1.89 mV at tt, and within -1.86 mV to +1.90 mV at every corner (run A).
+output offset is -2.05 mV to +2.18 mV at tt, and within -2.11 mV to +2.21 mV at every corner (run A).
 The model has no charge injection. The transistors, with mismatch in every device, settle to
 -6.37 mV to +4.32 mV at tt over 8 other samples (step bench fit, `signoff sim
 signoff/colnotch.toml step --corner tt --samples 8`, started 2026-12-24 16:26 UTC), so a system
@@ -145,7 +149,7 @@ off the node once a cycle, so the zeros move just inside the unit circle. The de
 about the gain plus 3 dB: the calculator's state matrix gives 42.8 dB of notch at 40 dB of gain
 and 75.3 dB at 72.7 dB. With the branches and node loads measured on the extracted core, the 46 dB
 row needs about 44.4 dB of gain. The model bench prints that figure and the margin of the smaller
-OTA gain from its own sweeps over it, at every corner and mismatch sample (run A2):
+OTA gain from its own sweeps over it, at every corner and mismatch sample (run A):
 
 | Corner | OTA gain at the output CM (dB) | Gain for 46 dB of notch (dB) | Margin (dB) | Least margin over 8 samples (dB) |
 |---|---|---|---|---|
@@ -162,18 +166,30 @@ Mismatch of G and A (about 0.1% a side) takes a little more off the worst sample
 The capacitance bench measures the charge of every driven terminal into every summing node, and
 the model takes all of them. The terms that belong to no branch are coupling between the drawn
 leads. The largest on the extracted core at tt, and what removing each from the model does to the
-notch (`make crossterms`, run on the tt folder of run A2):
+notch (`python3 -m colnotch.crossterms`, on the tt folder of run A):
 
-CROSSTERMS
+| Term | fF | Notch without it (dB) | Notch deeper with it (dB) |
+|---|---|---|---|
+| o1p into s1n, unswitched | 9.775 | 73.781 | 0.110 |
+| o1n into s1p, unswitched | 6.994 | 73.815 | 0.076 |
+| o2p into s2n, unswitched | 2.363 | 73.890 | 0.001 |
+| o2n into s2p, unswitched | 1.964 | 73.890 | 0.001 |
+| inp into s2n, unswitched | 1.205 | 73.779 | 0.112 |
+| inn into s2p, unswitched | 0.771 | 73.823 | 0.068 |
+| o1p into s2n, unswitched | 0.305 | 73.860 | 0.030 |
+| o1n into s2n, unswitched | 0.129 | 73.904 | -0.013 |
+
+With every term the model's notch is 73.891 dB, and with no cross term at all 73.272 dB.
+Removing any one of them, or all, moves the Q change by 0.00001% at most.
 
 The cross-side couplings from o1 into s1 work against D and those from the inputs into s2 against
 I, so both raise kz, by about 0.02% in all, which brings it towards its target. The switched
-cross terms measure 0.03 fF or less. A switched 0.3 fF from each input into its own s2 would take
+cross terms measure 0.04 fF or less. A switched 0.3 fF from each input into its own s2 would take
 the notch to about 57 dB.
 
 ## Q and OTA gain
 
-With both OTAs at gain A, Q moves by -2.0/A in the model at tt (-0.0467% at 72.7 dB, run A2), and
+With both OTAs at gain A, Q moves by -2.0/A in the model at tt (-0.0467% at 72.7 dB, run A), and
 the calculator's state matrix with the same branches and node loads gives -2.04/A. Two terms add
 up to it. Each summing node's gain error scales every coefficient on it, and Q moves by half the
 difference of the two nodes' errors. Node 2 carries I all the time, so its load is 1.56 B against
