@@ -38,6 +38,10 @@ xdut vdd vss ibias vcm en clk inp inn outp outn colnotch
 cadcp outp 0 2p
 cadcn outn 0 2p
 
+* The sparse solver in place of KLU. With KLU, ngspice solved the hold flip-flop into reset on a
+* phase edge in one mismatch sample at tt, and with the sparse solver it did not.
+.option sparse
+
 .save v(vdd) v(vcm) v(outp) v(outn) v(xdut.run) v(xdut.hold) v(xdut.vcmi)
 + v(xdut.o1p) v(xdut.o1n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 .tran 2n {tend} 0 50n

@@ -47,6 +47,10 @@ cp2dn p2d_n vss 1.15p
 chold hold vss 150f
 choldn hold_n vss 150f
 
+* The sparse solver in place of KLU. With KLU, ngspice solved the hold flip-flop into reset on a
+* phase edge in one mismatch sample at tt, and with the sparse solver it did not.
+.option sparse
+
 .save v(hold) v(run) v(p1)
 * A 1.5 us step limit keeps the idle 15.6 ms cheap and stays under the quarter period between
 * the clock's repeat point and its next edge.

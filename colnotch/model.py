@@ -430,7 +430,10 @@ def gain_for_notch(values, loads, side, depth=NOTCH_LIMIT_DB):
     """OTA gain in dB at which the calculator's state matrix, with one side's branches and node
     loads, gives the notch its least depth."""
     phases = {phase: (loads[phase][f"s1{side}"], loads[phase][f"s2{side}"]) for phase in PHASES}
-    return calc.gain_for_depth(values[side], depth, loads=phases)
+    try:
+        return calc.gain_for_depth(values[side], depth, loads=phases)
+    except ValueError as error:
+        raise ModelError(f"side {side}: {error}") from None
 
 
 def node_loads(measured, inputs, wires):

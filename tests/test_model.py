@@ -351,3 +351,23 @@ def test_node_loads_add_the_ota_input_and_the_wire_in_both_phases():
     loads = model.node_loads(measured, inputs, wires)
     assert loads["transfer"]["s2p"] == pytest.approx(2e-12 + 3e-13 + 1e-14, rel=1e-12)
     assert loads["hold"]["s1n"] == pytest.approx(1e-12 + 2e-13 + 1e-14, rel=1e-12)
+
+
+@pytest.mark.parametrize("heavy", ["p", "n"])
+def test_gain_for_notch_takes_each_side_in_either_order(heavy):
+    values = caps()
+    light = phase_loads(values, calc.Strays())
+    loads = {phase: dict(nodes) for phase, nodes in light.items()}
+    for phase in model.PHASES:
+        for node in (f"s1{heavy}", f"s2{heavy}"):
+            loads[phase][node] *= 2
+    sides = {side: values for side in calc.SIDES}
+    other = "n" if heavy == "p" else "p"
+    assert model.gain_for_notch(sides, loads, heavy) > model.gain_for_notch(sides, loads, other) + 1
+
+
+def test_gain_for_notch_out_of_reach_fails():
+    values = caps()
+    with pytest.raises(runfiles.RunError):
+        model.gain_for_notch({side: values for side in calc.SIDES}, phase_loads(values, calc.Strays()),
+                             "p", depth=200.0)
