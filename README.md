@@ -78,9 +78,10 @@ wiring.
 ## Results
 
 Every figure below is from the `signoff run signoff/colnotch.toml` of the last CI run, `.ci/run` on
-a clean clone with an empty HOME, started 2026-12-25 07:35 UTC (run B, SIGNOFF PASS), unless its
-row names another run. Run A is the clean-clone CI run of 2026-12-24 22:19 UTC at 237e6cc, before
-the model took the whole charge matrix. Filter
+a clean clone with an empty HOME, started 2026-12-25 08:34 UTC at 405f692 (run C, SIGNOFF PASS),
+unless its row names another run. Run A is the clean-clone CI run of 2026-12-24 22:19 UTC at
+237e6cc, before the model took the whole charge matrix, and run B the one of 2026-12-25 07:35 UTC
+at e032b76, with KLU in every deck. Filter
 benches simulate the core drawn and extracted (capacitance only) and the other blocks as
 schematics with estimated wire loads between them. Model rows come from the real-number model
 with each corner's OTA curves and each branch's capacitance from the extracted core. The
@@ -93,15 +94,15 @@ datasheet, `doc/datasheet.md`, gives every row with its limit and source.
 | OTA gain over the gain that 46 dB of notch needs (dB) | | 28.29 | 28.95 | 28.74 | 27.11 | model's sweeps and calculator |
 | pole Q against infinite gain (%) | 0.1 | 0.0467 | 0.0416 | 0.0426 | 0.0561 | model |
 | THD at 1 kHz, 1.2 Vpp differential (dBc) | -60 | -125.3 | -124.4 | -114.1 | -126.3 | model |
-| model step against the transistors' (% of 1.2 V) | 0.2 | 0.0437 | 0.0338 | 0.0325 | 0.0546 | model and transistors |
-| step error (% of 1.2 V) | 0.3 at tt, 0.5 at every corner | 0.0158 | 0.0160 | 0.0193 | 0.0188 | transistors, extracted |
+| model step against the transistors' (% of 1.2 V) | 0.2 | 0.0436 | 0.0342 | 0.0327 | 0.0545 | model and transistors |
+| step error (% of 1.2 V) | 0.3 at tt, 0.5 at every corner | 0.0160 | 0.0159 | 0.0191 | 0.0192 | transistors, extracted |
 | power (mW) | 0.6 at tt | 0.186 | 0.162 | 0.166 | 0.212 | transistors, extracted |
-| out1 / out2 peak on the step (V differential) | | 0.556 / 0.600 | 0.558 / 0.600 | 0.559 / 0.600 | 0.557 / 0.601 | transistors, extracted |
+| out1 / out2 peak on the step (V differential) | | 0.557 / 0.600 | 0.557 / 0.600 | 0.559 / 0.600 | 0.557 / 0.601 | transistors, extracted |
 | phase margin OTA1 / OTA2 (deg) | 60 | 88.5 / 90.7 | 92.0 / 92.2 | 89.7 / 91.1 | 87.9 / 90.2 | transistors, extracted |
 | phase margin CMFB1 / CMFB2 (deg) | 60 | 87.0 / 90.2 | 96.5 / 91.1 | 90.6 / 90.8 | 85.4 / 89.5 | transistors, extracted |
 | OTA DC gain at the output CM, loop bench (dB) | | 72.7 | 73.2 | 73.0 | 71.7 | transistors, extracted |
 | output CM settling after enable (cycles) | 20 | 1.43 | 2.43 | 2.43 | 0.43 | transistors, extracted |
-| output CM offset from vcm at the end (mV) | | 0.25 | 0.14 | 0.94 | 2.23 | transistors, extracted |
+| output CM offset from vcm at the end (mV) | | 0.25 | 0.15 | 1.01 | 2.51 | transistors, extracted |
 | dynamic range, 20 Hz to 10 kHz (dB), estimate | 60 | 71.9 | 72.7 | 71.5 | 71.4 | transistors, .noise plus kT/C |
 | clock non-overlap (ns), the project's row | 10 | 31.3 | 62.7 | 58.7 | 19.7 | clock generator |
 | delay of p1d/p2d (ns), the project's row | 5 | 18.1 | 35.5 | 33.5 | 11.2 | clock generator |
@@ -144,7 +145,7 @@ each input into its own s2, planted in a test, takes its notch from over 90 dB t
 hand calculation gives. The step bench runs the model on its own transient: it writes hold as
 well, and runs the model with this corner's parameters on the same sampled input, with hold
 released on the same edge. The largest difference falls on the first sample after the step, where
-OTA2 slews, at every corner but tt, where it falls five cycles later and is 0.5 uV larger, but
+OTA2 slews, at every corner but tt, where it falls five cycles later and is 0.0001 %FS larger, but
 most of it is there before the step: after hold opens the transistors'
 output sits about 0.5 mV off (0.51 mV at tt), from the switches' charge injection, which the model
 does not carry.
@@ -171,7 +172,8 @@ over 8 other samples at tt gave -6.37 mV to +4.32 mV on the transistors, charge 
 
 The OTA fault (`tests/faults/ota_cascode_gate.patch`, the cascode gates on vbn) takes the OTAs'
 gain to 38.8 dB to 39.1 dB, the model's Q error to 2.00% to 2.26% and its attenuation to 40.6 dB to
-41.0 dB over the four corners, so the fault run of run B fails the Q row as it must.
+41.0 dB over the four corners, so the fault run of run B fails the Q row as it must, and so does
+run C's.
 
 The drawn core has its own configuration, `signoff/core.toml`, with DRC, LVS and extraction and
 one row, kz within 1% of its target over 8 mismatch samples at tt, at ss, -40 C, 1.62 V with cap
@@ -229,19 +231,22 @@ block at each corner on its own, on the flow's extraction, with the 5% derate of
 Every simulation carries 20 fF from each node to ground (ngspice's cshunt) with chgtol 1e-16 and
 the KLU solver, set once in `signoff/colnotch.toml`. The floor stands for wiring that the schematics
 leave out, and without it the kit's flip-flops of the sequencer lose their state in ngspice (see
-Design failures, "Sequencer flip-flops lost their state in the filter transient").
+Design failures, "Sequencer flip-flops lost their state in the filter transient"). The clocked decks
+that run the sequencer, and the noise bench, go back to the sparse solver in their own deck.
 
 The crossing runs, the switch-resistance sweep, the supply ramp with en high and the mismatch runs
-at tt are recorded in `doc/crossings.md`. Every block works at the five crossings. With mismatch and
-the offset in the reference, the step bench at tt gave 0.0160 to 0.0214 %FS on seven samples of
-eight (run started 2026-12-24 16:26). On the eighth ngspice solved the sequencer's hold flip-flop
-into reset at cycle 116 (8.37 %FS), which stands in `signoff/pending` (see Design failures, "Hold
-flip-flop solved into reset in one mismatch sample"). A slightly damped trapezoidal rule (xmu 0.49)
-kept every sample within 0.021 %FS at tt (run started 2026-12-25 06:51), but in a clean-clone CI run
-it made the nominal step at ss_cold assert hold again at cycle 51, so it was withdrawn. In that
-8-sample run the model's step differed from the transistors' by 0.16 to 0.68 %FS, because the
-model's offsets come from its own OTA sweep's mismatch draw and it carries no charge injection.
-The locked agreement row is judged without mismatch, and this miss stands in the pending list.
+at tt are recorded in `doc/crossings.md`. Every block works at the five crossings. With KLU, the
+step bench at tt with mismatch once gave 0.0160 to 0.0214 %FS on seven samples of eight (run
+started 2026-12-24 16:26), but on the eighth ngspice solved the sequencer's hold flip-flop into
+reset at cycle 116 (8.37 %FS). A slightly damped trapezoidal rule (xmu 0.49) avoided it at tt, but
+in a clean-clone CI run it made the nominal step at ss_cold assert hold again at cycle 51, so it
+was withdrawn. The clocked decks that run the sequencer (step, enable, sequence and supply ramp)
+now use ngspice's sparse solver in place of KLU, and with it every one of the 8 samples at tt
+tracks within 0.0156 to 0.0206 %FS (run started 2026-12-25 08:24, see Design failures, "Hold
+flip-flop solved into reset in one mismatch sample"). In that run the model's step differs from
+the transistors' by 0.16 to 0.68 %FS, because the model's offsets come from its own OTA sweep's
+mismatch draw and it carries no charge injection. The locked agreement row is judged without
+mismatch, and this miss stands in the pending list.
 
 The benches drive the clock from a PWL source that repeats from the middle of its high phase. A
 PULSE repeats from the start of its rise, and after 2^-7 s ngspice now and then lost the
@@ -256,16 +261,18 @@ which must be zero, and the first hold, which must be 7.5 to 8.5 cycles (see Des
 ## CI time
 
 CI's budget is CPU, not wall time: `.ci/run` must end within 150 minutes of user and system CPU, so
-that a 2-core machine finishes well inside CI's 120 minutes, with room for the modes. Run B, at
-e032b76 on an otherwise idle machine, took 13 min 48 s on 8 cores and 91.9 min of CPU (`times` at
-its end: 91 min 12.9 s of user and 41.1 s of system time for the script's children), and both
-configurations ended SIGNOFF PASS. On 2 cores that is about 46 minutes of simulation. Run A had
-taken 33 min 5 s and 240 min of user CPU.
+that a 2-core machine finishes well inside CI's 120 minutes, with room for the modes. Run C took
+17 min 16 s on 8 cores and 118.9 min of CPU (`times` at its end: 118 min 5.1 s of user and 49.4 s
+of system time for the script's children), and both configurations ended SIGNOFF PASS. On 2 cores
+that is about 60 minutes of simulation. In its first two minutes one step run of the mismatch
+record below still ran beside it. Run B, with KLU in the clocked decks, took 13 min 48 s and
+91.9 min of CPU on an otherwise idle machine, so the sparse solver costs about 25 CPU minutes.
+Run A had taken 33 min 5 s and 240 min of user CPU.
 
 Each bench's CPU below is the children's user and system time of one `signoff sim
 signoff/colnotch.toml BENCH -j N` over all of that bench's corners and samples (for the core,
-`signoff run signoff/core.toml -j 2`), run on 2026-12-25 with the benches as run B runs them and
-with up to five other simulations beside it, so these figures are on the high side.
+`signoff run signoff/core.toml -j 2`), run on 2026-12-25 with the benches as run C runs them and
+with up to seven other simulations beside it, so these figures are on the high side.
 
 | Bench | Runs | CPU a run (min) | CPU in all (min) | Started (UTC), -j |
 |---|---|---|---|---|
@@ -281,12 +288,12 @@ with up to five other simulations beside it, so these figures are on the high si
 | core configuration (DRC, LVS, extraction, 24 capacitance runs, its fault) | | | 6.3 | 06:05, 2 |
 | sum | | | 88.9 | |
 
-The rest of run B's CPU goes to the colnotch configuration's three fault runs (the loop bench and
+The rest of run C's CPU goes to the colnotch configuration's three fault runs (the loop bench and
 the model at every corner, and the logic bench), its extraction of the core, the build and pytest.
 The step bench now carries the model's agreement, so the agreement bench's transient at every
 corner, about 36 CPU minutes of run A, is gone. The figures
-and plots in this file and the datasheet were written after run B, from its folders. No file that
-CI builds, simulates or tests changed after it.
+and plots in this file and the datasheet were written after run C, from its folders. Only documents
+and the pending list changed after it.
 
 ## Set-up
 

@@ -351,6 +351,28 @@ filter's OTAs, and carries no charge injection, while the transistors settle to 
 option and 0.0437% without, and this miss stands in the pending list. Samples 2 and 8 share
 -2.04 mV by coincidence, since their offsets before the step are 0.83 mV and 3.94 mV.
 
+### Step, with the sparse solver
+
+The clocked decks that run the sequencer now use ngspice's sparse solver in place of KLU, which
+avoided sample 7's reset at 1.26 times the CPU of its deck. Run: `signoff sim signoff/colnotch.toml
+step --corner tt --samples 8 -j 8 --out build/signoff/mismatch/step` with the decks of 405f692,
+started 2026-12-25 08:24:46, 11.5 min and 2927 s of CPU for 9 runs side by side.
+
+| Sample (seed) | Error (%FS) | At cycle | Power (mW) | Settled output offset (mV) | Model against transistors (%FS) | At cycle |
+|---|---|---|---|---|---|---|
+| nominal | 0.0160 | 0 | 0.18645 | -0.01 | 0.0436 | 5 |
+| 1 | 0.0164 | 194 | 0.19061 | -4.53 | 0.678 | 61 |
+| 2 | 0.0156 | 0 | 0.18941 | -2.04 | 0.158 | 0 |
+| 3 | 0.0162 | 0 | 0.18236 | -6.36 | 0.607 | 199 |
+| 4 | 0.0183 | 163 | 0.18443 | -0.26 | 0.676 | 22 |
+| 5 | 0.0176 | 182 | 0.18590 | -2.24 | 0.345 | 199 |
+| 6 | 0.0206 | 167 | 0.18625 | 1.37 | 0.265 | 25 |
+| 7 | 0.0183 | 197 | 0.18989 | 4.32 | 0.454 | 0 |
+| 8 | 0.0160 | 0 | 0.18563 | -2.04 | 0.470 | 4 |
+
+Every sample tracks within 0.021%, well inside the 0.3% at tt, and no flip-flop is reset. The
+model's agreement under mismatch is as large as with the damped rule above, for the same reason.
+
 ### Enable
 
 Run: `signoff sim signoff/colnotch.toml enable --corner tt --samples 8 -j 3 --out

@@ -74,8 +74,8 @@ loads. The runs are listed below the table.
 | THD at 1 kHz, 1.2 Vpp differential in (dBc) | at most -60 | -125.3 | -114.1 (ss_hot) | model | A |
 | THD at 1 kHz, stretch (dBc) | at most -70 | -125.3 | -114.1 | model | A |
 | Model step against the transistors' (%FS) | at most 0.2 | 0.044 | 0.055 (ff_hot) | model on the step bench's transistor run | A |
-| Step against the difference equation, tt (%FS) | at most 0.3 | 0.0158 | | transistors, extracted core | A |
-| Step against the difference equation, every corner (%FS) | at most 0.5 | 0.0158 | 0.0193 (ss_hot) | transistors, extracted core | A |
+| Step against the difference equation, tt (%FS) | at most 0.3 | 0.0160 | | transistors, extracted core | A |
+| Step against the difference equation, every corner (%FS) | at most 0.5 | 0.0160 | 0.0192 (ff_hot) | transistors, extracted core | A |
 | Power at tt (mW) | at most 0.6 | 0.186 | | transistors, extracted core | A |
 | Dynamic range, 20 Hz to 10 kHz (dB), estimate | at least 60 | 71.9 | 71.4 (ff_hot) | transistors, .noise plus kT/C | A |
 | Phase margin, OTA1 and OTA2 (deg) | at least 60 | 88.5, 90.7 | 87.9 (ff_hot) | transistors, extracted core | A |
@@ -102,7 +102,7 @@ switched capacitor, because ngspice has no periodic noise analysis. The noise at
 54.0 uV rms differential at tt and 57.1 uV at ff_hot.
 
 - A: `signoff run signoff/colnotch.toml` in `.ci/run` on a clean clone with an empty HOME,
-  started 2026-12-25 07:35 UTC at e032b76 (run B of the README). The sequence rows there are judged
+  started 2026-12-25 08:34 UTC at 405f692 (run C of the README). The sequence rows there are judged
   in two windows of 250 cycles each, late in the run.
 - B: `signoff run signoff/core.toml -j 3`, started 2026-12-24 06:50 UTC.
 

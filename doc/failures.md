@@ -179,7 +179,14 @@ the bench at 06:51:36, Crossings, "Mismatch"). The enable and sequence benches k
 at every corner. But in the clean-clone `.ci/run` started 07:10:34 at 91960d4, the step bench at
 ss_cold without mismatch asserted hold again at cycle 51 and held the integrators for 8 cycles
 (35.9%FS), which it had never done with the plain rule. So the option moves the failure rather
-than removing it, and it was taken out of every deck again. The item stays in the pending list.
+than removing it, and it was taken out of every deck again.
+
+Fix: the clocked decks that run the sequencer (step, enable, sequence and supply ramp) use
+ngspice's sparse solver in place of KLU (`.option sparse`), which avoided the reset in sample 7's
+deck at 1.26 times its CPU. The whole bench at tt with 8 samples then tracks within 0.0156% to
+0.0206% (`signoff sim signoff/colnotch.toml step --corner tt --samples 8 -j 8 --out
+build/signoff/mismatch/step` at 405f692's decks, started 2026-12-25 08:24:46 UTC, Crossings,
+"Mismatch"), and the clean-clone CI run C of the README passes at every corner with it.
 
 The margin is thin in any case, because the deck steps over the phase edges. p1 rises
 with no time point between 10% and 90% of its swing, and each p1 edge kicks hold_n down by 0.08 V
@@ -241,7 +248,7 @@ simulator's floor, the rest the drawn leads to the switch band). Fix: the model 
 summing nodes at once from the whole measured matrix, the capacitance bench measures each node's
 load in its hold phase as well, and the OTAs' gate capacitance and the wire loads are added to
 both. The figures of the model bench before (run A of the README at 237e6cc) and after (`signoff
-sim signoff/colnotch.toml model -j 2`, started 2026-12-25 05:38 UTC, the same figures as run B):
+sim signoff/colnotch.toml model -j 2`, started 2026-12-25 05:38 UTC, the same figures as runs B and C of the README):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -256,4 +263,4 @@ grows with the switched load on s1, since each OTA's offset leaves the node on e
 branch. The cross terms alone make the notch 0.62 dB deeper at tt (73.27 dB without
 them, `python3 -m colnotch.crossterms` on the tt folder of the run above), because the largest of
 them, o1p into s1n and inp into s2n, raise kz by about 0.02% towards its target. The model's
-agreement with the transistors' step is given in the README, from run B.
+agreement with the transistors' step is given in the README, from run C.
