@@ -165,8 +165,9 @@ specification would fail, and *margin* where only margin is lost.
        the step (see the design failures, "Offset settling counted as step error").
      - The step post's tests (an offset settling before the step is not counted, a drift that
        starts with the step is) and the rerun of the mismatch samples (Crossings, "Mismatch"),
-       where seven samples track within 0.022%. The eighth (sample 7) misses because ngspice
-       solved its hold flip-flop into reset at cycle 116, which stays open in the pending list.
+       where seven samples track within 0.022%. The eighth (sample 7) missed because ngspice
+       solved its hold flip-flop into reset at cycle 116 with KLU. The clocked decks now use the
+       sparse solver, and all eight track within 0.021% (Crossings, "Mismatch").
    * - M1
      - The plan's model carries the OTAs' input offsets from their DC sweeps, but no charge
        injection, so the untrimmed output offset that the datasheet must give would come out too
@@ -248,7 +249,7 @@ specification would fail, and *margin* where only margin is lost.
        locked ``model_agreement`` row reads. The agreement bench is gone.
      - The step bench at every corner in CI; step tests of hold's release cycle, of the sampled
        input, of the worst difference in either order and of a run too short for the held cycles.
-       The clean-clone CI run that the README names took 13 min 48 s and 91.9 min of CPU.
+       The clean-clone CI run that the README names (run C) took 17 min 16 s and 118.9 min of CPU.
    * - G7
      - ``benches/loop.sp`` said that its wire loads were the top level's, but they are two to four
        times heavier, and the port table said that inp and inn see only unswitched capacitors,

@@ -264,21 +264,25 @@ CI's budget is CPU, not wall time: `.ci/run` must end within 150 minutes of user
 that a 2-core machine finishes well inside CI's 120 minutes, with room for the modes. Run C took
 17 min 16 s on 8 cores and 118.9 min of CPU (`times` at its end: 118 min 5.1 s of user and 49.4 s
 of system time for the script's children), and both configurations ended SIGNOFF PASS. On 2 cores
-that is about 60 minutes of simulation. In its first two minutes one step run of the mismatch
-record below still ran beside it. Run B, with KLU in the clocked decks, took 13 min 48 s and
+that is about 60 minutes of simulation. In its first two minutes one step run of the 8-sample
+mismatch record of the Results still ran beside it. Run B, with KLU in the clocked decks, took 13 min 48 s and
 91.9 min of CPU on an otherwise idle machine, so the sparse solver costs about 25 CPU minutes.
 Run A had taken 33 min 5 s and 240 min of user CPU.
 
 Each bench's CPU below is the children's user and system time of one `signoff sim
 signoff/colnotch.toml BENCH -j N` over all of that bench's corners and samples (for the core,
 `signoff run signoff/core.toml -j 2`), run on 2026-12-25 with the benches as run C runs them and
-with up to seven other simulations beside it, so these figures are on the high side.
+with up to seven other simulations beside it, so these figures are on the high side. The step,
+enable and sequence runs of 08:53 ran side by side, eight simulations at a time. The same three
+benches with KLU (06:30, 06:36 and 06:12, with up to five other simulations beside them) took
+17.4, 19.6 and 22.3 min, so the sparse solver costs them 1.5 to 1.8 times their CPU under load,
+and the whole run about 25 CPU minutes on an idle machine (runs B and C).
 
 | Bench | Runs | CPU a run (min) | CPU in all (min) | Started (UTC), -j |
 |---|---|---|---|---|
-| step (transistors' step, OTA sweeps, capacitance runs, model) | 4 | 4.3 | 17.4 | 06:30, 4 |
-| enable | 4 | 4.9 | 19.6 | 06:36, 4 |
-| sequence | 8 | 2.8 | 22.3 | 06:12, 2 |
+| step (transistors' step, OTA sweeps, capacitance runs, model) | 4 | 6.9 | 27.5 | 08:53, 3 |
+| enable | 4 | 8.9 | 35.6 | 08:53, 3 |
+| sequence | 8 | 4.1 | 32.6 | 08:53, 2 |
 | model | 36 | 0.57 | 20.4 | 06:45, 4 |
 | clkgen | 4 | 0.36 | 1.4 | 05:55, 2 |
 | flow | 1 | 1.1 | 1.1 | 05:56, 2 |
@@ -286,14 +290,14 @@ with up to seven other simulations beside it, so these figures are on the high s
 | noise | 4 | 0.04 | 0.14 | 05:55, 2 |
 | logic | 1 | 0.03 | 0.03 | 05:56, 2 |
 | core configuration (DRC, LVS, extraction, 24 capacitance runs, its fault) | | | 6.3 | 06:05, 2 |
-| sum | | | 88.9 | |
+| sum | | | 125.3 | |
 
-The rest of run C's CPU goes to the colnotch configuration's three fault runs (the loop bench and
-the model at every corner, and the logic bench), its extraction of the core, the build and pytest.
-The step bench now carries the model's agreement, so the agreement bench's transient at every
-corner, about 36 CPU minutes of run A, is gone. The figures
-and plots in this file and the datasheet were written after run C, from its folders. Only documents
-and the pending list changed after it.
+The table leaves out the colnotch configuration's three fault runs (the loop bench and the model
+at every corner, and the logic bench), its extraction of the core, the build and pytest, which run
+C's CPU includes. The step bench now carries the model's agreement, so the agreement bench's
+transient at every corner, about 36 CPU minutes of run A, is gone. The figures and plots in this
+file and the datasheet were written after run C, from its folders. Only documents and the pending
+list changed after it.
 
 ## Set-up
 
