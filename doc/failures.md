@@ -238,17 +238,17 @@ as it should for a check that cannot find its edges. Fix: the windows start on r
 
 ## Model without the cross terms and the switched strays' leak
 
-The model kept only the seven named branches a side of the capacitance bench's matrix, took the
-leak of the switched capacitors but not of their node-side strays, and left the OTAs' input
-capacitance and the top level's wire load off the summing nodes. Its notch was 0.4 dB to 1.4 dB
-deeper and its Q error 40% to 47% smaller than with all of these. Cause: the strays had been
-estimated at 8 fF a plate, but on the extracted core the switched branches take about 200 fF off
-s1 and 150 fF off s2 beyond G + C and A + E (about 100 fF and 75 fF a branch, 20 fF of each the
-simulator's floor, the rest the drawn leads to the switch band). Fix: the model solves all four
-summing nodes at once from the whole measured matrix, the capacitance bench measures each node's
-load in its hold phase as well, and the OTAs' gate capacitance and the wire loads are added to
-both. The figures of the model bench before (run A of the README at 237e6cc) and after (`signoff
-sim signoff/colnotch.toml model -j 2`, started 2026-12-25 05:38 UTC, the same figures as runs B and C of the README):
+The model kept only the seven named branches a side of the capacitance bench's matrix, took the leak
+of the switched capacitors but not of their node-side strays, and left the OTAs' input capacitance
+and the top level's wire load off the summing nodes. Its notch was 0.4 dB to 1.4 dB deeper and its Q
+error 40% to 47% smaller than with all of these. Cause: the strays had been estimated at 8 fF a
+plate, but on the extracted core the switched branches take about 200 fF off s1 and 150 fF off s2
+beyond G + C and A + E (about 100 fF and 75 fF a branch, 20 fF of each the simulator's floor, the
+rest the drawn leads to the switch band). Fix: the model solves all four summing nodes at once from
+the whole measured matrix, the capacitance bench measures each node's load in its hold phase as
+well, and the OTAs' gate capacitance and the wire loads are added to both. The figures of the model
+bench before (run A of the README at 237e6cc) and after (`signoff sim signoff/colnotch.toml model -j
+2`, started 2026-12-25 05:38 UTC, the same figures as runs B and C of the README):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
