@@ -267,7 +267,11 @@ of system time for the script's children), and both configurations ended SIGNOFF
 that is about 60 minutes of simulation. In its first two minutes one step run of the 8-sample
 mismatch record of the Results still ran beside it. Run B, with KLU in the clocked decks, took 13 min 48 s and
 91.9 min of CPU on an otherwise idle machine, so the sparse solver costs about 25 CPU minutes.
-Run A had taken 33 min 5 s and 240 min of user CPU.
+Run A had taken 33 min 5 s and 240 min of user CPU. A last clean-clone run of the same code with
+only documents changed (started 2026-12-25 09:12 UTC at 19e0bbd, nothing else running) passed the
+same way in 20 min 27 s and took 137.3 min of CPU (136 min 25.2 s user, 51.7 s system), so one
+run's CPU varies by about 15% here, and the budget of 150 minutes has little room left for the
+modes.
 
 Each bench's CPU below is the children's user and system time of one `signoff sim
 signoff/colnotch.toml BENCH -j N` over all of that bench's corners and samples (for the core,
