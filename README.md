@@ -269,7 +269,7 @@ mismatch record of the Results still ran beside it. Run B, with KLU in the clock
 91.9 min of CPU on an otherwise idle machine, so the sparse solver costs about 25 CPU minutes.
 Run A had taken 33 min 5 s and 240 min of user CPU. A last clean-clone run of the same code with
 only documents changed (started 2026-12-25 09:12 UTC at 19e0bbd, nothing else running) passed the
-same way in 20 min 27 s and took 137.3 min of CPU (136 min 25.2 s user, 51.7 s system), so one
+same way in 19 min 55 s and took 137.3 min of CPU (136 min 25.2 s user, 51.7 s system), so one
 run's CPU varies by about 15% here, and the budget of 150 minutes has little room left for the
 modes.
 
