@@ -44,11 +44,11 @@ def capacitors(path=calc.TABLE):
     return {side: calc.table_values(table, side) for side in calc.SIDES}
 
 
-def node_loads(values):
+def node_loads(values, strays=calc.Strays()):
     """Summing-node loads in F in both phases, from the calculator's stray estimates."""
     loads = {phase: {} for phase in model.PHASES}
     for side in calc.SIDES:
-        for phase, (first, second) in calc.phase_loads(values[side]).items():
+        for phase, (first, second) in calc.phase_loads(values[side], strays).items():
             loads[phase][f"s1{side}"] = first
             loads[phase][f"s2{side}"] = second
     return loads

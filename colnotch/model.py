@@ -416,10 +416,6 @@ class Parameters:
     matrix: dict
     loads: dict
     inputs: dict
-    wires: dict
-
-    def values(self):
-        return capbench.branch_values(self.matrix)[0]
 
 
 # The specification's least attenuation at 60.0 Hz
@@ -453,12 +449,11 @@ def parameters(folder, header, netlist, vdd):
         missing = [role for role in ROLES if values[side].get(role, 0) <= 0]
         if missing:
             raise ModelError(f"no positive charge measured for {', '.join(missing)} on side {side}")
-    wires = wire_loads()
-    loads = node_loads(measured, inputs, wires)
+    loads = node_loads(measured, inputs, wire_loads())
     actual, ideal = folder / "model.par", folder / "ideal.par"
     actual.write_text(parameter_text(vdd / 2, matrix, loads, tables))
     ideal.write_text(parameter_text(vdd / 2, matrix, loads, ideal_tables(tables)))
-    return Parameters(actual, ideal, tables, matrix, loads, inputs, wires)
+    return Parameters(actual, ideal, tables, matrix, loads, inputs)
 
 
 def main():
@@ -470,13 +465,13 @@ def main():
         print(f"ota{index}_offset_mv = {1e3 * table[0]:+.4f}")
         print(f"ota{index}_gain_db = {20 * math.log10(small_signal_gain(table)):.3f}")
     print(f"ota_input_ff = {1e15 * found.inputs['s1p']:.3f}")
-    kz = calc.loop_coefficients(found.values()["p"]).kz
+    values, cross = capbench.branch_values(found.matrix)
+    kz = calc.loop_coefficients(values["p"]).kz
     print(f"kz_p = {kz:.6e}")
-    needed = max(gain_for_notch(found.values(), found.loads, side) for side in SIDES)
+    needed = max(gain_for_notch(values, found.loads, side) for side in SIDES)
     gains = [20 * math.log10(small_signal_gain(table)) for table in found.tables]
     print(f"gain_for_notch_limit_db = {needed:.2f}")
     print(f"gain_margin_db = {min(gains) - needed:.2f}")
-    cross = capbench.branch_values(found.matrix)[1]
     term, name = capbench.largest(cross)
     print(f"cross_max_ff = {1e15 * abs(term):.4f}")
     print(f"* largest cross term: {name}")

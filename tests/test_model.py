@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from colnotch import calc, capbench, model, runfiles
+from colnotch import calc, capbench, logic, model, runfiles
 
 CLOCK = calc.CLOCK
 
@@ -134,9 +134,7 @@ def named(values):
 
 
 def phase_loads(values, strays):
-    loads = calc.phase_loads(values, strays)
-    return {phase: {f"s{index + 1}{side}": loads[phase][index]
-                    for index in range(2) for side in calc.SIDES} for phase in model.PHASES}
+    return logic.node_loads({side: values for side in calc.SIDES}, strays)
 
 
 def write_parameters(tmp_path, matrix, loads, tables, name="run"):

@@ -300,8 +300,10 @@ The table leaves out the colnotch configuration's three fault runs (the loop ben
 at every corner, and the logic bench), its extraction of the core, the build and pytest, which run
 C's CPU includes. The step bench now carries the model's agreement, so the agreement bench's
 transient at every corner, about 36 CPU minutes of run A, is gone. The figures and plots in this
-file and the datasheet were written after run C, from its folders. Only documents and the pending
-list changed after it.
+file and the datasheet were written after run C, from its folders. After it only documents and the
+pending list changed, and after the last run a tidy-up of `colnotch/model.py`, `colnotch/logic.py`
+and a test helper, with which pytest passes and the model and logic benches at tt print the same
+figures (`signoff sim signoff/colnotch.toml model logic --corner tt --samples 0`, 2026-12-25 09:38).
 
 ## Set-up
 
