@@ -269,9 +269,11 @@ mismatch record of the Results still ran beside it. Run B, with KLU in the clock
 91.9 min of CPU on an otherwise idle machine, so the sparse solver costs about 25 CPU minutes.
 Run A had taken 33 min 5 s and 240 min of user CPU. A last clean-clone run of the same code with
 only documents changed (started 2026-12-25 09:12 UTC at 19e0bbd, nothing else running) passed the
-same way in 19 min 55 s and took 137.3 min of CPU (136 min 25.2 s user, 51.7 s system), so one
-run's CPU varies by about 15% here, and the budget of 150 minutes has little room left for the
-modes.
+same way in 19 min 55 s and took 137.3 min of CPU (136 min 25.2 s user, 51.7 s system). The last
+clean-clone run, at af0e674 after the tidy-up below (started 09:34 UTC, nothing else running),
+passed the same way in 19 min 59 s with 140.4 min of CPU (139 min 30.6 s user, 54.7 s system). So
+one run's CPU varies by about 15% here, and the budget of 150 minutes has little room left for
+the modes.
 
 Each bench's CPU below is the children's user and system time of one `signoff sim
 signoff/colnotch.toml BENCH -j N` over all of that bench's corners and samples (for the core,
@@ -301,9 +303,9 @@ at every corner, and the logic bench), its extraction of the core, the build and
 C's CPU includes. The step bench now carries the model's agreement, so the agreement bench's
 transient at every corner, about 36 CPU minutes of run A, is gone. The figures and plots in this
 file and the datasheet were written after run C, from its folders. After it only documents and the
-pending list changed, and after the last run a tidy-up of `colnotch/model.py`, `colnotch/logic.py`
-and a test helper, with which pytest passes and the model and logic benches at tt print the same
-figures (`signoff sim signoff/colnotch.toml model logic --corner tt --samples 0`, 2026-12-25 09:38).
+pending list changed, and then a tidy-up of `colnotch/model.py`, `colnotch/logic.py` and a test
+helper, which the last clean-clone run above includes, and with which the model and logic benches at
+tt print the same figures (`signoff sim signoff/colnotch.toml model logic --corner tt --samples 0`, 2026-12-25 09:38).
 
 ## Set-up
 
