@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_SPICE := build/seq/colnotch_seq.spice
 export TMPDIR := /tmp
 
-.PHONY: all build seq layout render generated clkgen model crossterms plots flow crossings mismatch test pytest signoff pending clean
+.PHONY: all build seq layout render generated clkgen model crossterms plots flow crossings mismatch thd thd-schematic notch notch-schematic test pytest signoff pending clean
 
 # build, then the step bench at tt
 all: build
@@ -65,6 +65,21 @@ crossings: build
 # once outside CI: step, enable and loop at tt with 8 mismatch samples (about 55 min on 3 cores)
 mismatch: build
 	crossings/run.sh mismatch
+
+# once outside CI: the whole filter on the extracted core at every corner side by side, 1812 cycles
+# each, beside the model on the same sampled input (about 40 to 60 CPU minutes a corner)
+thd: build
+	signoff sim signoff/colnotch.toml thd -j 4 --out build/signoff/thd
+
+notch: build
+	signoff sim signoff/colnotch.toml notch -j 4 --out build/signoff/notch
+
+# the same on the schematic core
+thd-schematic: build
+	signoff sim signoff/colnotch.toml thd -j 4 --schematic --out build/signoff/thd-schematic
+
+notch-schematic: build
+	signoff sim signoff/colnotch.toml notch -j 4 --schematic --out build/signoff/notch-schematic
 
 pytest:
 	$(PYTHON) -m pytest -q tests

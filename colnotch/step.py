@@ -63,6 +63,8 @@ def capacitor_prints(devices):
 
     'show c' cuts device names to 20 characters, so each device is printed by its full name.
     """
+    if not devices:
+        return []
     return [".control"] + [f"print @{device_path(name)}[capacitance]" for name in devices] + [".endc"]
 
 

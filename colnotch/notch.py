@@ -1,0 +1,65 @@
+"""The 60 Hz notch of the transistors against 1 kHz, and the model's on the same input (make notch)."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from colnotch import model, runfiles, tones
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK_SOURCE = ROOT / "benches" / "notch.sp"
+WAVES = "notch.dat"
+NOTCH_HZ = 60.0
+REFERENCE_HZ = 1000.0
+NOTCH_V = 0.45
+REFERENCE_V = 0.15
+# The record starts while the poles' transient is still some 4e-3 of the input, which its fit
+# takes out. A third of a period of 60 Hz is enough in a noiseless run.
+SETTLE_CYCLES = 800
+RECORD_CYCLES = 1000
+# The model's own long run: three whole periods of 60 Hz after the transient has died away.
+LONG_SETTLE_CYCLES = 2200
+LONG_RECORD_CYCLES = 6400
+
+
+def short_residual(times, inputs, outputs):
+    return tones.notch_residual(times, inputs, outputs, NOTCH_HZ, REFERENCE_HZ)
+
+
+def long_residual(program, folder, parameters):
+    """The model's residual from whole periods of both tones once its transient has died away."""
+    cycles = LONG_SETTLE_CYCLES + LONG_RECORD_CYCLES
+    inputs = model.sine(NOTCH_HZ, NOTCH_V, cycles) + model.sine(REFERENCE_HZ, REFERENCE_V, cycles)
+    output = model.simulate(program, folder, parameters, inputs, "notch_long")[0][LONG_SETTLE_CYCLES:]
+    sampled = inputs[LONG_SETTLE_CYCLES:, 1]
+    notch = model.tone(output, NOTCH_HZ) / model.tone(sampled, NOTCH_HZ)
+    return notch / model.gain(sampled, output, REFERENCE_HZ)
+
+
+def main():
+    found = tones.record(DECK_SOURCE, WAVES, SETTLE_CYCLES, RECORD_CYCLES)
+    instants = found.instants()
+    sampled = runfiles.sample(found.time, found.inputs, instants)
+    residual, pole = short_residual(instants, sampled, runfiles.sample(found.time, found.output, instants))
+    modelled, program, parameters = found.modelled()
+    model_residual, _ = short_residual(instants, sampled, modelled)
+    model_long = long_residual(program, found.folder, parameters.actual)
+
+    frequency, q = model.calc.pole_frequency_q(np.array([pole, np.conj(pole)]))
+    print(f"pole_frequency_hz = {frequency:.3f}")
+    print(f"pole_q = {q:.5f}")
+    for prefix, value in (("", residual), ("model_", model_residual), ("model_long_", model_long)):
+        print(f"{prefix}in_phase = {value.real:+.4e}")
+        print(f"{prefix}quadrature = {value.imag:+.4e}")
+        print(f"{prefix}attenuation_db = {tones.attenuation_db(value):.3f}")
+    print(f"short_method_error_db = "
+          f"{tones.attenuation_db(model_residual) - tones.attenuation_db(model_long):+.3f}")
+    found.report()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except runfiles.RunError as error:
+        sys.exit(f"notch: {error}")

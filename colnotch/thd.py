@@ -1,0 +1,41 @@
+"""Distortion of the transistors at 1 kHz and full scale, and the model's on the same input (make thd)."""
+
+import sys
+from pathlib import Path
+
+from colnotch import model, runfiles, tones
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK_SOURCE = ROOT / "benches" / "thd.sp"
+WAVES = "thd.dat"
+FREQUENCY = 1000.0
+# Ten time constants of the poles after hold opens leave 5e-5 of the start, and four periods of
+# 1 kHz are 512 cycles.
+SETTLE_CYCLES = 1288
+RECORD_CYCLES = 512
+HARMONICS = 5
+
+
+def figures(samples, frequency=FREQUENCY, count=HARMONICS):
+    """(THD over every harmonic to the Nyquist frequency, [harmonic 2 .. count]) in dBc."""
+    return model.thd_dbc(samples, frequency), tones.harmonics_dbc(samples, frequency, count)
+
+
+def main():
+    found = tones.record(DECK_SOURCE, WAVES, SETTLE_CYCLES, RECORD_CYCLES)
+    transistors = runfiles.sample(found.time, found.output, found.instants())
+    modelled = found.modelled()[0]
+    for prefix, samples in (("", transistors), ("model_", modelled)):
+        total, orders = figures(samples)
+        print(f"{prefix}fundamental_v = {abs(model.tone(samples, FREQUENCY)):.6f}")
+        for order, level in enumerate(orders, start=2):
+            print(f"{prefix}hd{order}_dbc = {level:.2f}")
+        print(f"{prefix}thd_dbc = {total:.2f}")
+    found.report()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except runfiles.RunError as error:
+        sys.exit(f"thd: {error}")

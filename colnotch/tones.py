@@ -1,0 +1,211 @@
+"""Long transistor runs of the whole filter with a sine input, and their measurements."""
+
+import dataclasses
+import math
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from colnotch import calc, model, runfiles, step
+
+# The poles' transient, fitted as a damped mode z^n, starts from the designed poles.
+START_POLE_HZ = calc.POLE_FREQUENCY
+START_POLE_Q = calc.POLE_Q
+# Pattern search over (-ln|z|, arg z): first steps, the step that ends it, and a cap on rounds.
+SEARCH_STEPS = (2e-4, 2e-4)
+SEARCH_END = 1e-11
+SEARCH_ROUNDS = 2000
+# A tone under this fraction of the larger input is taken as missing.
+PRESENT = 1e-3
+
+
+class ToneError(runfiles.RunError):
+    pass
+
+
+# Runs
+
+def cpu_minutes():
+    """User and system CPU of every process that this one has waited for, in minutes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+@dataclasses.dataclass(frozen=True)
+class Record:
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    period: float
+    time: np.ndarray
+    output: np.ndarray
+    inputs: np.ndarray
+    released: int
+    cycles: np.ndarray
+    cpu_minutes: float
+
+    def instants(self):
+        return end_of_p2(self.cycles, self.period)
+
+    def report(self):
+        print(f"hold_release_cycle = {self.released}")
+        print(f"record_first_cycle = {self.cycles[0]}")
+        print(f"transistor_cpu_min = {self.cpu_minutes:.2f}")
+        print(f"cpu_min = {cpu_minutes():.2f}")
+
+    def modelled(self):
+        """The real-number model's output over the record, on this run's own sampled input, with
+        this corner's OTA curves and the core's charges, and hold opening on the same edge."""
+        found = model.parameters(self.folder, self.header, self.netlist, self.vdd)
+        program = model.build(self.folder)
+        inputs = step.model_inputs(self.time, self.inputs, self.period, self.cycles[-1] + 1)
+        output = model.simulate(program, self.folder, found.actual, inputs, "tones",
+                                hold=self.released + 1)[0]
+        return output[self.cycles], program, found
+
+
+def run(source, waves, count=3):
+    """(folder, header, netlist, vdd, log, time, [output, input, hold]) of one run of a deck."""
+    folder, header, netlist, vdd = runfiles.signoff_environment()
+    header, netlist = header.resolve(), netlist.resolve()
+    deck = step.deck(header, netlist, vdd, {}, source)
+    log = runfiles.simulate(folder, source.name, deck, source.with_suffix(".log").name, (waves,))
+    time, vectors = runfiles.waveforms(folder / waves, count)
+    return folder, header, netlist, vdd, log, time, vectors
+
+
+def record(source, waves, settle, length):
+    """One run of a deck, with the record of length cycles from settle cycles after hold opens.
+
+    A hold after the first would restart the filter inside the record, so it fails the run.
+    """
+    folder, header, netlist, vdd, log, time, (output, inputs, hold) = run(source, waves)
+    cpu = cpu_minutes()
+    period = runfiles.figures(log, ["period_s"])["period_s"]
+    released = step.release_cycle(time, hold, period, vdd)
+    resets = holds_after(time, hold, vdd, released, period)
+    if resets:
+        raise ToneError(f"hold rose {resets} times after it opened")
+    cycles = window(released, settle, length, period, time)
+    return Record(folder, header, netlist, vdd, period, time, output, inputs, released, cycles, cpu)
+
+
+def holds_after(time, hold, vdd, released, period):
+    """Rises of hold through half the supply after the cycle in which it opened."""
+    high = hold > vdd / 2
+    rises = np.nonzero(high[1:] & ~high[:-1])[0] + 1
+    return int(np.sum(time[rises] > (released + 1) * period))
+
+
+def end_of_p2(cycles, period):
+    """Instants at which the ADC samples the output, at the end of p2 of each cycle."""
+    return (np.asarray(cycles) + 1) * period - step.SAMPLE_LEAD_S
+
+
+def window(released, settle, length, period, time):
+    """Cycles of a record that starts settle cycles after hold opens, which the run must hold."""
+    first = released + 1 + settle
+    cycles = np.arange(first, first + length)
+    if end_of_p2(cycles[-1], period) > time[-1]:
+        raise ToneError(f"the run ends at cycle {time[-1] / period:.1f}, before its record "
+                        f"(cycles {cycles[0]} to {cycles[-1]})")
+    return cycles
+
+
+# Distortion
+
+def harmonics_dbc(samples, frequency, count, clock=calc.CLOCK):
+    """[harmonic 2 .. count] of a coherent record against its fundamental, in dBc."""
+    fundamental = abs(model.tone(samples, frequency, clock))
+    if fundamental == 0:
+        raise ToneError(f"the record holds no tone at {frequency} Hz")
+    return [20 * math.log10(abs(model.tone(samples, order * frequency, clock)) / fundamental)
+            for order in range(2, count + 1)]
+
+
+# Two tones with the poles' transient
+
+def start_pole(frequency=START_POLE_HZ, q=START_POLE_Q, clock=calc.CLOCK):
+    omega = 2 * math.pi * frequency / clock
+    return np.exp(-omega / (2 * q) + 1j * omega * math.sqrt(1 - 1 / (4 * q * q)))
+
+
+def basis(times, frequencies, pole=None):
+    """Columns: a constant, cosine and sine of each frequency, and the real and imaginary part of
+    pole^n from the record's first sample."""
+    columns = [np.ones(len(times))]
+    for frequency in frequencies:
+        columns += [np.cos(2 * math.pi * frequency * times), np.sin(2 * math.pi * frequency * times)]
+    if pole is not None:
+        mode = pole ** np.arange(len(times))
+        columns += [mode.real, mode.imag]
+    return np.column_stack(columns)
+
+
+def least_squares(times, samples, frequencies, pole=None):
+    """(coefficients, sum of squared residuals) of the samples on the basis."""
+    matrix = basis(times, frequencies, pole)
+    coefficients = np.linalg.lstsq(matrix, samples, rcond=None)[0]
+    return coefficients, float(np.sum((matrix @ coefficients - samples) ** 2))
+
+
+def phasors(coefficients, frequencies):
+    """Complex amplitude X of each tone Re(X exp(j w t)) from its cosine and sine coefficients."""
+    return [complex(coefficients[1 + 2 * index], -coefficients[2 + 2 * index])
+            for index in range(len(frequencies))]
+
+
+def fit_pole(times, samples, frequencies, pole=None):
+    """The pole whose damped mode, with the tones, leaves the least residual.
+
+    A pattern search over the mode's decay and angle, each least-squares fit linear in the rest.
+    """
+    pole = start_pole() if pole is None else pole
+    decay, angle = -math.log(abs(pole)), math.atan2(pole.imag, pole.real)
+
+    def residual(decay, angle):
+        return least_squares(times, samples, frequencies, math.exp(-decay) * np.exp(1j * angle))[1]
+
+    best = residual(decay, angle)
+    steps = list(SEARCH_STEPS)
+    for _ in range(SEARCH_ROUNDS):
+        moved = False
+        for axis in (0, 1):
+            for sign in (1, -1):
+                trial = [decay, angle]
+                trial[axis] += sign * steps[axis]
+                if trial[0] <= 0 or not 0 < trial[1] < math.pi:
+                    continue
+                value = residual(*trial)
+                if value < best:
+                    best, (decay, angle), moved = value, trial, True
+        if not moved:
+            steps = [size / 2 for size in steps]
+            if max(steps) < SEARCH_END:
+                return math.exp(-decay) * np.exp(1j * angle)
+    raise ToneError(f"the fit of the poles' transient did not settle in {SEARCH_ROUNDS} rounds")
+
+
+def notch_residual(times, inputs, outputs, notch, reference, pole=None):
+    """(residual, pole): the output's tone at the notch over its input's, scaled by the gain at the
+    reference, as a complex number whose real part is in phase with the input; and the fitted pole.
+
+    The input is fitted with the two tones and a constant, the output with the poles' transient
+    as well, so a record can start before the transient has died away.
+    """
+    frequencies = (notch, reference)
+    inputs_fit, _ = least_squares(times, inputs, frequencies)
+    pole = fit_pole(times, outputs, frequencies, pole)
+    outputs_fit, _ = least_squares(times, outputs, frequencies, pole)
+    x_notch, x_reference = phasors(inputs_fit, frequencies)
+    y_notch, y_reference = phasors(outputs_fit, frequencies)
+    largest = max(abs(x_notch), abs(x_reference))
+    if min(abs(x_notch), abs(x_reference), abs(y_reference)) < PRESENT * largest:
+        raise ToneError("the record holds no input at one of the tones, or no output at the reference")
+    return (y_notch / x_notch) / abs(y_reference / x_reference), pole
+
+
+def attenuation_db(residual):
+    return -20 * math.log10(abs(residual))

@@ -1,0 +1,114 @@
+import math
+
+import numpy as np
+import pytest
+
+from colnotch import calc, model, notch, runfiles, thd, tones
+
+CLOCK = calc.CLOCK
+
+
+def cycles(count, start=0):
+    return (np.arange(start, start + count) + 1) / CLOCK
+
+
+def test_harmonics_of_a_known_record():
+    times = cycles(512)
+    samples = (0.6 * np.sin(2 * math.pi * 1e3 * times) + 6e-5 * np.cos(2 * math.pi * 2e3 * times)
+               + 6e-6 * np.sin(2 * math.pi * 5e3 * times))
+    levels = tones.harmonics_dbc(samples, 1e3, 5)
+    assert levels[0] == pytest.approx(-80.0, abs=1e-6)
+    assert levels[3] == pytest.approx(-100.0, abs=1e-6)
+    assert min(levels[1:3]) < -250
+    total, orders = thd.figures(samples)
+    assert total == pytest.approx(10 * math.log10(1e-8 + 1e-10), abs=1e-6)
+    assert orders == levels
+
+
+def test_harmonics_refuse_a_record_of_broken_periods():
+    with pytest.raises(model.ModelError):
+        tones.harmonics_dbc(np.sin(2 * math.pi * 1e3 * cycles(500)), 1e3, 5)
+
+
+def test_harmonics_refuse_a_record_without_the_tone():
+    with pytest.raises(tones.ToneError):
+        tones.harmonics_dbc(np.zeros(512), 1e3, 5)
+
+
+def two_tones(times, residual, gain=0.98, pole=None, transient=0.05, offset=2e-3):
+    """Input and output of a notch with the given residual at 60 Hz, and the poles' transient."""
+    inputs = 0.45 * np.sin(2 * math.pi * 60 * times) + 0.15 * np.cos(2 * math.pi * 1e3 * times + 0.3)
+    notch_part = abs(residual) * gain * 0.45 * np.sin(2 * math.pi * 60 * times + np.angle(residual))
+    outputs = notch_part + gain * 0.15 * np.cos(2 * math.pi * 1e3 * times + 0.3 - 0.2) + offset
+    if pole is not None:
+        outputs = outputs + transient * (pole ** np.arange(len(times)) * np.exp(0.7j)).real
+    return inputs, outputs
+
+
+@pytest.mark.parametrize("residual", [1.1e-4 + 1.7e-4j, -3e-5 + 2e-4j, 2e-4 - 4e-5j])
+def test_notch_residual_with_the_transient_in_the_record(residual):
+    times = cycles(notch.RECORD_CYCLES, 808)
+    # poles 0.3% off the designed ones, as the corners move them
+    pole = tones.start_pole(calc.POLE_FREQUENCY * 1.003, calc.POLE_Q * 0.997)
+    inputs, outputs = two_tones(times, residual, pole=pole, transient=0.02)
+    found, fitted = notch.short_residual(times, inputs, outputs)
+    assert abs(found - residual) < 1e-3 * abs(residual)
+    assert abs(fitted - pole) < 1e-7
+    assert tones.attenuation_db(found) == pytest.approx(-20 * math.log10(abs(residual)), abs=0.01)
+
+
+def test_in_phase_and_quadrature_are_not_swapped():
+    times = cycles(1000, 808)
+    inputs, outputs = two_tones(times, 1e-4)
+    assert notch.short_residual(times, inputs, outputs)[0].real == pytest.approx(1e-4, rel=1e-3)
+    inputs, outputs = two_tones(times, 1e-4j)
+    assert notch.short_residual(times, inputs, outputs)[0].imag == pytest.approx(1e-4, rel=1e-3)
+
+
+def test_a_transient_left_out_of_the_fit_would_spoil_the_figure():
+    times = cycles(1000, 808)
+    pole = tones.start_pole()
+    inputs, outputs = two_tones(times, 2e-4j, pole=pole, transient=0.02)
+    frequencies = (60.0, 1e3)
+    plain = tones.least_squares(times, outputs, frequencies)[0]
+    x = tones.phasors(tones.least_squares(times, inputs, frequencies)[0], frequencies)
+    y = tones.phasors(plain, frequencies)
+    plain_residual = (y[0] / x[0]) / abs(y[1] / x[1])
+    assert abs(plain_residual - 2e-4j) > 0.5 * 2e-4
+
+
+def test_notch_residual_refuses_a_record_without_the_reference():
+    times = cycles(1000, 808)
+    inputs = 0.45 * np.sin(2 * math.pi * 60 * times)
+    with pytest.raises(tones.ToneError):
+        notch.short_residual(times, inputs, 1e-4 * inputs)
+
+
+def test_holds_after_release_are_counted():
+    period = 1 / CLOCK
+    time = np.linspace(0, 40 * period, 4001)
+    hold = np.where(time < 9.5 * period, 1.8, 0.0)
+    assert tones.holds_after(time, hold, 1.8, 9, period) == 0
+    hold[(time > 20 * period) & (time < 21 * period)] = 1.8
+    hold[(time > 30 * period) & (time < 31 * period)] = 1.8
+    assert tones.holds_after(time, hold, 1.8, 9, period) == 2
+
+
+def test_window_must_lie_inside_the_run():
+    period = 1 / CLOCK
+    time = np.linspace(0, 1812 * period, 10)
+    found = tones.window(9, thd.SETTLE_CYCLES, thd.RECORD_CYCLES, period, time)
+    assert found[0] == 9 + 1 + thd.SETTLE_CYCLES and len(found) == thd.RECORD_CYCLES
+    with pytest.raises(tones.ToneError):
+        tones.window(20, thd.SETTLE_CYCLES, thd.RECORD_CYCLES, period, time)
+
+
+def test_samples_fall_before_the_clock_edge():
+    period = 1 / CLOCK
+    assert tones.end_of_p2([0, 9], period) == pytest.approx([period - 50e-9, 10 * period - 50e-9])
+
+
+def test_the_benches_refuse_to_run_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(runfiles.RunError):
+        tones.run(thd.DECK_SOURCE, thd.WAVES)
