@@ -41,14 +41,16 @@ def main():
     found = tones.record(DECK_SOURCE, WAVES, SETTLE_CYCLES, RECORD_CYCLES)
     instants = found.instants()
     sampled = runfiles.sample(found.time, found.inputs, instants)
-    residual, pole = short_residual(instants, sampled, runfiles.sample(found.time, found.output, instants))
+    residual, pole, departure = short_residual(instants, sampled,
+                                               runfiles.sample(found.time, found.output, instants))
     modelled, program, parameters = found.modelled()
-    model_residual, _ = short_residual(instants, sampled, modelled)
+    model_residual = short_residual(instants, sampled, modelled)[0]
     model_long = long_residual(program, found.folder, parameters.actual)
 
     frequency, q = model.calc.pole_frequency_q(np.array([pole, np.conj(pole)]))
     print(f"pole_frequency_hz = {frequency:.3f}")
     print(f"pole_q = {q:.5f}")
+    print(f"fit_departure_uv = {1e6 * departure:.3f}")
     for prefix, value in (("", residual), ("model_", model_residual), ("model_long_", model_long)):
         print(f"{prefix}in_phase = {value.real:+.4e}")
         print(f"{prefix}quadrature = {value.imag:+.4e}")

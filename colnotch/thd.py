@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK_SOURCE = ROOT / "benches" / "thd.sp"
 WAVES = "thd.dat"
 FREQUENCY = 1000.0
-# Ten time constants of the poles after hold opens leave 5e-5 of the start, and four periods of
-# 1 kHz are 512 cycles.
+# Nine time constants of the poles after hold opens leave about 1e-4 of the start, which the
+# record's fit takes out, and four periods of 1 kHz are 512 cycles.
 SETTLE_CYCLES = 1288
 RECORD_CYCLES = 512
 HARMONICS = 5
@@ -21,12 +21,21 @@ def figures(samples, frequency=FREQUENCY, count=HARMONICS):
     return model.thd_dbc(samples, frequency), tones.harmonics_dbc(samples, frequency, count)
 
 
+def settled(times, samples, frequency=FREQUENCY, count=HARMONICS):
+    """(the record less the poles' transient, the transient's amplitude at its start, the rms of
+    what the fit of five harmonics leaves)."""
+    return tones.without_transient(times, samples, tuple(order * frequency for order in range(1, count + 1)))
+
+
 def main():
     found = tones.record(DECK_SOURCE, WAVES, SETTLE_CYCLES, RECORD_CYCLES)
     transistors = runfiles.sample(found.time, found.output, found.instants())
     modelled = found.modelled()[0]
     for prefix, samples in (("", transistors), ("model_", modelled)):
+        samples, transient, departure = settled(found.instants(), samples)
         total, orders = figures(samples)
+        print(f"{prefix}transient_uv = {1e6 * transient:.2f}")
+        print(f"{prefix}fit_departure_uv = {1e6 * departure:.3f}")
         print(f"{prefix}fundamental_v = {abs(model.tone(samples, FREQUENCY)):.6f}")
         for order, level in enumerate(orders, start=2):
             print(f"{prefix}hd{order}_dbc = {level:.2f}")

@@ -18,6 +18,8 @@ SEARCH_END = 1e-11
 SEARCH_ROUNDS = 2000
 # A tone under this fraction of the larger input is taken as missing.
 PRESENT = 1e-3
+# The most that the notch fit may leave in the output, against its tone at the notch
+DEPARTURE = 0.02
 
 
 class ToneError(runfiles.RunError):
@@ -188,23 +190,47 @@ def fit_pole(times, samples, frequencies, pole=None):
     raise ToneError(f"the fit of the poles' transient did not settle in {SEARCH_ROUNDS} rounds")
 
 
+def without_transient(times, samples, frequencies):
+    """(samples less the poles' transient, its amplitude at the first sample, the rms of what the
+    fit leaves).
+
+    The transient is fitted as a damped mode beside a constant and the listed tones. A coherent
+    record that starts 1288 cycles after hold opens still holds a transient of some 30 uV at 207 Hz,
+    whose leakage alone reads about -106 dBc at the harmonics.
+    """
+    pole = fit_pole(times, samples, frequencies)
+    coefficients, squares = least_squares(times, samples, frequencies, pole)
+    mode = pole ** np.arange(len(times))
+    transient = coefficients[-2] * mode.real + coefficients[-1] * mode.imag
+    return (samples - transient, abs(complex(coefficients[-2], coefficients[-1])),
+            math.sqrt(squares / len(times)))
+
+
 def notch_residual(times, inputs, outputs, notch, reference, pole=None):
-    """(residual, pole): the output's tone at the notch over its input's, scaled by the gain at the
-    reference, as a complex number whose real part is in phase with the input; and the fitted pole.
+    """(residual, pole, departure): the output's tone at the notch over its input's, scaled by the
+    gain at the reference, as a complex number whose real part is in phase with the input; the
+    fitted pole; and the rms of what the fit leaves in the output.
 
     The input is fitted with the two tones and a constant, the output with the poles' transient
-    as well, so a record can start before the transient has died away.
+    as well, so a record can start before the transient has died away. The record is a fraction
+    of a 60 Hz period, so a slow departure of a few percent of the notch tone would move the
+    figure by decibels, and the fit refuses it.
     """
     frequencies = (notch, reference)
     inputs_fit, _ = least_squares(times, inputs, frequencies)
     pole = fit_pole(times, outputs, frequencies, pole)
-    outputs_fit, _ = least_squares(times, outputs, frequencies, pole)
+    outputs_fit, squares = least_squares(times, outputs, frequencies, pole)
+    departure = math.sqrt(squares / len(times))
     x_notch, x_reference = phasors(inputs_fit, frequencies)
     y_notch, y_reference = phasors(outputs_fit, frequencies)
     largest = max(abs(x_notch), abs(x_reference))
     if min(abs(x_notch), abs(x_reference), abs(y_reference)) < PRESENT * largest:
         raise ToneError("the record holds no input at one of the tones, or no output at the reference")
-    return (y_notch / x_notch) / abs(y_reference / x_reference), pole
+    if departure > DEPARTURE * abs(y_notch):
+        raise ToneError(f"the output departs {1e6 * departure:.3g} uV rms from the tones and the "
+                        f"transient, over {DEPARTURE:.0%} of its {1e6 * abs(y_notch):.3g} uV at "
+                        f"{notch} Hz, so the record cannot resolve the notch")
+    return (y_notch / x_notch) / abs(y_reference / x_reference), pole, departure
 
 
 def attenuation_db(residual):

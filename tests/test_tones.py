@@ -51,9 +51,10 @@ def test_notch_residual_with_the_transient_in_the_record(residual):
     # poles 0.3% off the designed ones, as the corners move them
     pole = tones.start_pole(calc.POLE_FREQUENCY * 1.003, calc.POLE_Q * 0.997)
     inputs, outputs = two_tones(times, residual, pole=pole, transient=0.02)
-    found, fitted = notch.short_residual(times, inputs, outputs)
+    found, fitted, departure = notch.short_residual(times, inputs, outputs)
     assert abs(found - residual) < 1e-3 * abs(residual)
     assert abs(fitted - pole) < 1e-7
+    assert departure < 1e-9
     assert tones.attenuation_db(found) == pytest.approx(-20 * math.log10(abs(residual)), abs=0.01)
 
 
@@ -112,3 +113,30 @@ def test_the_benches_refuse_to_run_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(runfiles.RunError):
         tones.run(thd.DECK_SOURCE, thd.WAVES)
+
+
+def test_distortion_is_read_without_the_poles_transient():
+    times = cycles(512, 1298)
+    pole = tones.start_pole(calc.POLE_FREQUENCY * 0.998, calc.POLE_Q * 1.002)
+    clean = 0.3 * np.sin(2 * math.pi * 1e3 * times) + 3e-7 * np.sin(2 * math.pi * 3e3 * times)
+    samples = clean + 30e-6 * (pole ** np.arange(512) * np.exp(0.4j)).real + 1e-3
+    assert thd.figures(samples)[0] > -115
+    settled, transient, departure = thd.settled(times, samples)
+    assert departure < 1e-9
+    assert transient == pytest.approx(30e-6, rel=1e-3)
+    total, orders = thd.figures(settled)
+    assert total == pytest.approx(-120.0, abs=0.1)
+    assert orders[1] == pytest.approx(-120.0, abs=0.1)
+
+
+def test_notch_fit_refuses_a_record_that_wanders():
+    times = cycles(1000, 808)
+    inputs, outputs = two_tones(times, 2e-4j)
+    # charge kicks at random cycles, which the poles turn into a wander of some 4 uV rms
+    kicks = np.random.default_rng(7).normal(0.0, 1e-6, len(times))
+    pole = tones.start_pole()
+    wander = np.zeros(len(times))
+    for n in range(2, len(times)):
+        wander[n] = kicks[n] + 2 * pole.real * wander[n - 1] - abs(pole) ** 2 * wander[n - 2]
+    with pytest.raises(tones.ToneError, match="cannot resolve"):
+        notch.short_residual(times, inputs, outputs + wander)
