@@ -1,11 +1,11 @@
 colnotch attenuation at 60.0 Hz against 1 kHz
 * 60.0 Hz at 0.45 V and 1 kHz at 0.15 V differential peak run together from the start. The bench
-* script fits both tones and the poles' transient to 1000 cycles from 800 cycles after hold opens,
+* script fits both tones and the poles' transient to 2000 cycles from 400 cycles after hold opens,
 * sampled where the ADC samples, and runs the real-number model on the same sampled input.
 
 .param vdd=1.8
 .param period=7.8125u
-.param cycles=1812
+.param cycles=2412
 .param tend={cycles*period}
 .param notch=0.45
 .param reference=0.15
@@ -40,8 +40,10 @@ xdut vdd vss ibias vcm en clk inp inn outp outn colnotch
 cadcp outp 0 2p
 cadcn outn 0 2p
 
-* the sparse solver, as in the step bench
-.option sparse
+* The sparse solver, as in the step bench, and a charge tolerance a hundred times under the
+* header's. At ff_hot the extracted core's output wandered by 3 uV rms from charge kicks of about
+* 1e-16 C at random cycles, which the notch's 40 uV cannot stand, and 1e-18 took it to 1 uV.
+.option sparse chgtol=1e-18
 
 .save v(outp) v(outn) v(inp) v(inn) v(xdut.hold)
 .tran 2n {tend} 0 200n

@@ -14,10 +14,11 @@ NOTCH_HZ = 60.0
 REFERENCE_HZ = 1000.0
 NOTCH_V = 0.45
 REFERENCE_V = 0.15
-# The record starts while the poles' transient is still some 4e-3 of the input, which its fit
-# takes out. A third of a period of 60 Hz is enough in a noiseless run.
-SETTLE_CYCLES = 800
-RECORD_CYCLES = 1000
+# The record starts while the poles' transient is still some 6% of the input, which its fit
+# takes out. Near a whole period of 60 Hz keeps the fit from trading the notch tone for the
+# offset and the transient, so a wander of 1 uV rms moves the figure by about 0.2 dB.
+SETTLE_CYCLES = 400
+RECORD_CYCLES = 2000
 # The model's own long run: three whole periods of 60 Hz after the transient has died away.
 LONG_SETTLE_CYCLES = 2200
 LONG_RECORD_CYCLES = 6400
