@@ -1,11 +1,11 @@
 colnotch distortion at 1 kHz and full scale
 * A 1 kHz sine of 1.2 Vpp differential runs from the start. The bench script takes 512 cycles
-* (four periods) from 1288 cycles after hold opens, sampled where the ADC samples, and runs the
-* real-number model on the same sampled input.
+* (four periods) from 800 cycles after hold opens, sampled where the ADC samples, fits out the
+* poles' transient, and runs the real-number model on the same sampled input.
 
 .param vdd=1.8
 .param period=7.8125u
-.param cycles=1812
+.param cycles=1324
 .param tend={cycles*period}
 .param swing=0.3
 
@@ -37,8 +37,9 @@ xdut vdd vss ibias vcm en clk inp inn outp outn colnotch
 cadcp outp 0 2p
 cadcn outn 0 2p
 
-* the sparse solver, as in the step bench
-.option sparse
+* the sparse solver, as in the step bench, and the notch bench's charge tolerance, under the
+* extracted core's numerical kicks
+.option sparse chgtol=1e-18
 
 .save v(outp) v(outn) v(inp) v(inn) v(xdut.hold)
 .tran 2n {tend} 0 200n

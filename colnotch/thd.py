@@ -9,9 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK_SOURCE = ROOT / "benches" / "thd.sp"
 WAVES = "thd.dat"
 FREQUENCY = 1000.0
-# Nine time constants of the poles after hold opens leave about 1e-4 of the start, which the
-# record's fit takes out, and four periods of 1 kHz are 512 cycles.
-SETTLE_CYCLES = 1288
+# Five and a half time constants of the poles after hold opens leave about 3e-3 of the start,
+# which the record's fit takes out, and four periods of 1 kHz are 512 cycles.
+SETTLE_CYCLES = 800
 RECORD_CYCLES = 512
 HARMONICS = 5
 

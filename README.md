@@ -328,6 +328,9 @@ means that every miss is on the pending list.
     make flow       # the sequencer through the stock OpenROAD flow, with its violations and slack
     make crossings  # every block's bench at the crossings of the ranges, once outside CI
     make mismatch   # step, enable and loop at tt with 8 mismatch samples, once outside CI
+    make thd        # THD of the whole filter at 1 kHz on the extracted core, every corner, outside CI
+    make notch      # 60.0 Hz against 1 kHz on the extracted core, every corner, outside CI
+    make thd-schematic notch-schematic   # the same two on the schematic core
 
 `.ci/run` installs what is missing and calls `make test`. What is not met or not built yet is listed
 in `signoff/pending`, which CI prints.

@@ -264,3 +264,39 @@ branch. The cross terms alone make the notch 0.62 dB deeper at tt (73.27 dB with
 them, `python3 -m colnotch.crossterms` on the tt folder of the run above), because the largest of
 them, o1p into s1n and inp into s2n, raise kz by about 0.02% towards its target. The model's
 agreement with the transistors' step is given in the README, from run C.
+
+## Distortion record read the start-up transient
+
+The first THD bench took a coherent record of 512 cycles from 1288 cycles after hold opens and
+read it with a plain FFT. Both cores read about -106 dBc at ss_cold, spread over every harmonic and
+falling with its order. Cause: nine time constants of the poles still leave some 30 uV of the
+207 Hz start-up transient in the record, and its leakage into the harmonic bins alone reads
+-106 dBc. Fix: the bench fits a damped mode at the poles beside the first five harmonics and takes
+it out before the FFT. The same records then read -119.6 dBc (extracted) and -118.9 dBc
+(schematic), and a record from 800 cycles after hold opens gives the same figures within 1 dB.
+Shown by scratch runs of the THD deck at ss_cold outside signoff, started 2026-12-25 10:17 UTC
+(listed under G8 in the design review).
+
+## Charge kicks in the extracted core at ff_hot
+
+The first notch bench fitted 1000 cycles from 800 cycles after hold opens. At ff_hot on the
+extracted core its figure went from 66.3 dB to 79.0 dB as the window moved by 200 cycles, and the
+fitted pole strayed from 207 Hz to 290 Hz. Cause: the output wandered by 3 to 6 uV rms, about a
+tenth of the notch tone. The wander is made of kicks of 2 to 3.5 uV at random cycles, each decaying
+with the filter's poles, about 1e-16 C on D, which is the header's charge tolerance. With every
+coupling capacitor of the extracted core moved to ground at both ends, the same run left 0.04 uV,
+and the THD records at ss_cold leave under 0.2 uV. Fix: the notch deck sets chgtol to 1e-18, which
+took the wander of a 1000-cycle run at ff_hot to 1.0 uV (KLU left 2.0 uV), at 1.8 times the CPU.
+A relative tolerance of 1e-4 had not finished 1000 cycles after 75 minutes and was stopped. The
+record is now 2000 cycles from 400 cycles after hold opens, near a whole period of 60 Hz, where a
+wander of 1 uV moves the figure by about 0.2 dB in the model, and the fit refuses a record that
+leaves more than 2% of the notch tone. Shown by scratch runs at ff_hot outside signoff, started
+10:21 and 11:15 UTC.
+
+## Scratch runs without signoff's compatibility mode
+
+signoff runs ngspice with its own `.spiceinit` (`ngbehavior=hsa` among others). Scratch runs of
+the same decks outside signoff did not read it, and the OTA sweep at ff_hot gave a gain of 3969
+there against 3855 under signoff, 0.26 dB apart. Fix: figures in the datasheet come from
+`signoff sim` runs only. The scratch runs named in the design review compare variants run alike,
+and say so.
