@@ -97,7 +97,7 @@ def test_holds_after_release_are_counted():
 
 def test_window_must_lie_inside_the_run():
     period = 1 / CLOCK
-    time = np.linspace(0, 1812 * period, 10)
+    time = np.linspace(0, 1324 * period, 10)
     found = tones.window(9, thd.SETTLE_CYCLES, thd.RECORD_CYCLES, period, time)
     assert found[0] == 9 + 1 + thd.SETTLE_CYCLES and len(found) == thd.RECORD_CYCLES
     with pytest.raises(tones.ToneError):
