@@ -16,6 +16,8 @@ START_POLE_Q = calc.POLE_Q
 SEARCH_STEPS = (2e-4, 2e-4)
 SEARCH_END = 1e-11
 SEARCH_ROUNDS = 2000
+# The fitted poles may lie this far from the designed ones.
+POLE_SPREAD = 0.1
 # A tone under this fraction of the larger input is taken as missing.
 PRESENT = 1e-3
 # The most that the notch fit may leave in the output, against its tone at the notch
@@ -186,7 +188,7 @@ def fit_pole(times, samples, frequencies, pole=None):
         if not moved:
             steps = [size / 2 for size in steps]
             if max(steps) < SEARCH_END:
-                return math.exp(-decay) * np.exp(1j * angle)
+                return checked(math.exp(-decay) * np.exp(1j * angle))
     raise ToneError(f"the fit of the poles' transient did not settle in {SEARCH_ROUNDS} rounds")
 
 
@@ -204,6 +206,15 @@ def without_transient(times, samples, frequencies):
     transient = coefficients[-2] * mode.real + coefficients[-1] * mode.imag
     return (samples - transient, abs(complex(coefficients[-2], coefficients[-1])),
             math.sqrt(squares / len(times)))
+
+
+def checked(pole):
+    """The fitted pole, which must lie near the filter's own, or the fit has followed something else."""
+    frequency, q = calc.pole_frequency_q(np.array([pole, np.conj(pole)]))
+    if abs(frequency / START_POLE_HZ - 1) > POLE_SPREAD or abs(q / START_POLE_Q - 1) > POLE_SPREAD:
+        raise ToneError(f"the transient's fit found a pole at {frequency:.4g} Hz with a Q of {q:.4g}, "
+                        f"not the filter's {START_POLE_HZ} Hz and {START_POLE_Q}")
+    return pole
 
 
 def notch_residual(times, inputs, outputs, notch, reference, pole=None):

@@ -138,5 +138,12 @@ def test_notch_fit_refuses_a_record_that_wanders():
     wander = np.zeros(len(times))
     for n in range(2, len(times)):
         wander[n] = kicks[n] + 2 * pole.real * wander[n - 1] - abs(pole) ** 2 * wander[n - 2]
-    with pytest.raises(tones.ToneError, match="cannot resolve"):
+    with pytest.raises(tones.ToneError, match="cannot resolve|not the filter.s"):
         notch.short_residual(times, inputs, outputs + wander)
+
+
+def test_a_transient_fit_far_from_the_filters_poles_fails():
+    times = cycles(1000, 808)
+    inputs, outputs = two_tones(times, 2e-4j, pole=tones.start_pole(400.0, 3.0), transient=0.02)
+    with pytest.raises(tones.ToneError, match="not the filter's"):
+        notch.short_residual(times, inputs, outputs)
