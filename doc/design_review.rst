@@ -5,8 +5,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
 cases found by a second reading of the plan (S1, S2), and once more after the first whole circuit
 had run, from its netlists, benches and runs (F1 to F7), after the real-number model and its
 benches were built (M1, M2), and once more from the model, the drawn core, the datasheet and a
-clean-clone CI run's folders (G1 to G9; G5, G8 and G9 are the transistors' own notch and THD, which
-are not worked yet and stand in the pending list). Each row keeps the failing case, how much it
+clean-clone CI run's folders (G1 to G9). Each row keeps the failing case, how much it
 matters, what was changed, and the run or test that covers it. Severity is *blocks* where a row of the
 specification would fail, and *margin* where only margin is lost.
 
@@ -240,6 +239,19 @@ specification would fail, and *margin* where only margin is lost.
        node's load in both phases.
      - Model tests of the wire loads read from the top level, of the input device that loads each
        summing node, and of the loads' sum.
+   * - G5
+     - The model's THD carries only the OTAs' curvature, and no transistor THD figure was on file.
+     - report
+     - ``make thd`` and ``make thd-schematic`` run the whole filter at 1 kHz and 1.2 Vpp
+       differential at every corner, 512 cycles sampled where the ADC samples, with the poles'
+       transient fitted out, beside the model on the same sampled input. The model reads only the
+       OTAs' third harmonic (-125.4 to -114.1 dBc). At the slow corners both cores add 2 dB to
+       4 dB of third harmonic from the switches, and the extracted core at ss_cold reads -117.6 dBc,
+       6.8 dB over the model, which the datasheet states with its run. At tt and ff_hot the
+       extracted core's numerical charge kicks put its figures (-113.5 and -111.5 dBc) above the
+       model's by more than 6 dB, as bounds and not readings, and they stand in the pending list.
+     - ``make thd`` (run T2 of the datasheet), ``make thd-schematic`` (run S); tone tests of the
+       harmonics, of a record without its tone and of the transient's fit.
    * - G6
      - The agreement bench simulated the same step transient as the step bench at every corner,
        about a sixth of CI's CPU time.
@@ -258,3 +270,86 @@ specification would fail, and *margin* where only margin is lost.
      - The loop bench's comment gives both sets of loads. The port table gives both of the
        inputs' paths.
      - Read in the bench and the datasheet.
+   * - G8
+     - The extracted core at ss_cold read -91.9 dBc against the schematic core's -114.3, mostly
+       second harmonic, in the review's run.
+     - margin
+     - Not reproduced, and the drawing is unchanged. The core has not changed since the review's
+       commit. At ss_cold the extracted core reads -117.6 dBc and at ss_hot -112.4 (run T2),
+       against the schematic's -120.6 and -111.8 (run S), within 3 dB. Runs that removed one suspect at a
+       time (coupling to the clock lines, to the inputs, every coupling, the halves' asymmetry, the
+       solver) all read -118 to -122 dBc (table below). Making each coupling equal to its mirror
+       image takes the second harmonic from -124.6 to -134.7 dBc, so the drawing's asymmetry sets
+       it, 15 dB over the schematic's but under the third. The review read its records with a plain
+       FFT from 1288 cycles after hold, whose floor is the start-up transient's leakage at about
+       -106 dBc, so its -114.3 on the schematic cannot have been read the same way.
+     - Suspect runs below; ``make thd`` and ``make thd-schematic`` at the slow corners.
+   * - G9
+     - The drawn notch was 0.4 dB to 2.4 dB shallower than the model, with more of its residual in
+       phase with the input.
+     - margin
+     - ``make notch`` runs 60.0 Hz and 1 kHz together on the extracted core and fits both tones
+       and the poles' transient to 2000 cycles, which in the model reads its own long-run figure
+       within 0.003 dB. On the extracted core the numerical charge kicks leave 1.8 uV to 2.1 uV
+       of wander, over the bench's 2% check, so the bench refuses the records. Read with the check
+       relaxed, tt gives 73.84 dB to 74.09 dB against the model's 73.89 and ff_hot 72.12 dB to
+       72.15 dB against 73.07, 0.9 dB short. At both corners, and on the core with every coupling
+       moved to ground at ff_hot (scratch run), the transistors hold about 9e-5 more in phase and
+       2e-5 to 4e-5 less in quadrature than the model, as kz 0.1% higher would. The real clock
+       timing and vcmi move kz by 0.012% at most, so the cause is not found, and ss_cold and
+       ss_hot had not finished. It stands in the pending list.
+     - ``make notch`` (run N of the datasheet); tone tests of the fit, its refusal of a
+       wandering record and of a pole far from the filter's.
+
+Suspect runs for G8
+-------------------
+
+Each run is the THD deck of 32ba516 at ss_cold with one suspect removed from the extracted core's
+netlist, run with ngspice outside signoff (started 2026-12-25 10:17 UTC, the KLU run at 11:15),
+without signoff's compatibility mode, so they compare with each other and not with the datasheet.
+A record of 512 cycles from 1288 cycles after hold opens is read once with a plain FFT, whose floor
+is the start-up transient's leakage, and once with the transient fitted out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core's netlist
+     - THD, plain FFT (dBc)
+     - THD, transient out (dBc)
+     - HD2 (dBc)
+     - HD3 (dBc)
+   * - extracted
+     - -105.8
+     - -119.6
+     - -124.6
+     - -121.5
+   * - schematic
+     - -106.5
+     - -118.9
+     - -139.2
+     - -119.3
+   * - extracted, every coupling capacitor moved to ground at both ends
+     - -106.1
+     - -121.8
+     - -126.2
+     - -125.1
+   * - extracted, couplings to the clock and hold lines moved to ground
+     - -106.1
+     - -118.1
+     - -123.7
+     - -119.7
+   * - extracted, couplings to inp and inn moved to ground
+     - -105.9
+     - -119.2
+     - -125.3
+     - -120.8
+   * - extracted, each coupling and its mirror image between the halves set to their mean
+     - -106.2
+     - -120.8
+     - -134.7
+     - -121.7
+   * - extracted, KLU in place of the sparse solver
+     - -105.8
+     - -120.0
+     - -124.5
+     - -122.5

@@ -273,7 +273,15 @@ same way in 19 min 55 s and took 137.3 min of CPU (136 min 25.2 s user, 51.7 s s
 clean-clone run, at af0e674 after the tidy-up below (started 09:34 UTC, nothing else running),
 passed the same way in 19 min 59 s with 140.4 min of CPU (139 min 30.6 s user, 54.7 s system). So
 one run's CPU varies by about 15% here, and the budget of 150 minutes has little room left for
-the modes.
+the modes. The clean-clone run at 5f9e7d7 (started 2026-12-25 13:24 UTC), which adds the THD and
+notch benches outside CI and changes nothing that CI runs, passed the same way with 331 tests,
+but eight long simulations of those benches ran beside it for all of its 40 min 24 s, and it took
+153.8 min of CPU (152 min 52.3 s user, 56.3 s system). That figure is not comparable with the idle
+runs above, and it is over the budget, so the idle figure of this code has still to be taken.
+
+The THD and notch benches stay out of CI. One corner of either takes about an hour of CPU on the
+extracted core (`transistor_cpu_min` and `cpu_min` in each run's output, listed in the datasheet),
+which CI could not carry.
 
 Each bench's CPU below is the children's user and system time of one `signoff sim
 signoff/colnotch.toml BENCH -j N` over all of that bench's corners and samples (for the core,

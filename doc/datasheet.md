@@ -141,6 +141,76 @@ The model has no charge injection. The transistors, with mismatch in every devic
 signoff/colnotch.toml step --corner tt --samples 8`, started 2026-12-24 16:26 UTC), so a system
 that needs the offset below a few millivolts must calibrate it out after the ADC.
 
+## THD and notch on the transistors
+
+The specification judges the attenuation at 60.0 Hz, Q and THD on the model. Two long benches
+outside CI hold the model against the whole filter on transistors. `make thd` and `make notch` run
+them on the extracted core at every corner side by side, and `make thd-schematic` and `make
+notch-schematic` on the schematic core. Each bench also runs the model on the transistors' own
+sampled input, with the same corner's OTA sweeps and charges and with hold released on the same
+edge, and prints the CPU time of its ngspice run and of the whole run.
+
+The THD bench drives 1 kHz at 1.2 Vpp differential from a 1 kOhm source and takes 512 cycles (four
+periods) sampled 50 ns before each rising clock edge, as the ADC would. The poles' start-up
+transient is fitted as a damped mode beside the first five harmonics and taken out before the FFT,
+because its leakage alone reads about -106 dBc (Design failures, "Distortion record read the
+start-up transient"). THD counts every harmonic up to the Nyquist frequency, as the model's row
+does.
+
+| THD at 1 kHz, 1.2 Vpp differential (dBc) | tt | ss_cold | ss_hot | ff_hot | Run |
+|---|---|---|---|---|---|
+| model, the specification's row | -125.3 | -124.4 | -114.1 | -126.3 | A |
+| model on the THD bench's own input | -125.4 | -124.4 | -114.1 | -126.3 | T2 |
+| transistors, schematic core | | -120.6 | -111.8 | | S |
+| transistors, extracted core | -113.5 (kicks, see below) | -117.6 | -112.4 | -111.5 (kicks) | T2 |
+| second and third harmonic, schematic core | | -142.9, -121.6 | -132.9, -111.9 | | S |
+| second and third harmonic, extracted core | -119.3, -130.5 | -124.4, -118.6 | -134.5, -112.4 | -113.5, -117.5 | T2 |
+
+At the slow corners the extracted core distorts like the schematic core, within 3 dB, and both
+add 2 dB to 4 dB to the model's third harmonic of the OTAs, which the switches' resistance and
+charge bring. The most distortion is at ss_hot, not at ff_hot, where the OTAs' gain is least. At tt
+and ff_hot the extracted core's output wanders by 1.2 uV and 0.65 uV rms from numerical charge kicks
+(Design failures, "Charge kicks in the extracted core at ff_hot"), and the even harmonics there
+(-113.5 dBc second at ff_hot) carry that wander, so these two figures are bounds, not readings. In
+run T1 at ss_hot the sequencer reset itself at cycle 1319 (hold rose again 100 ns after a rising
+clock edge, within one 9 ns step), which stands in the pending list.
+
+- T2: `make thd` in a clean clone at dfb3f91, started 2026-12-25 13:24 UTC, 52.5 to 54.5 min of
+  ngspice CPU a corner.
+- T1: `make thd` at 0f97a71 (a record from 1288 cycles, the header's charge tolerance), started
+  12:06 UTC: -110.1 dBc at tt and -119.8 at ss_cold on the extracted core, about 57 to 62 min of
+  CPU a corner.
+- S: `signoff sim signoff/colnotch.toml thd -j 2 --schematic --corner ss_cold,ss_hot` at 0f97a71,
+  started 12:06 UTC, 56 to 57 min a corner.
+
+The notch bench drives 60.0 Hz at 0.45 V and 1 kHz at 0.15 V differential peak together and fits
+both tones, a constant and the poles' transient to 2000 cycles from 400 cycles after hold opens.
+The output at 60.0 Hz is divided by the input there and by the gain at 1 kHz, and the quotient is
+split into the part in phase with the input and the part in quadrature. In the model, this short
+record gives its own figure from three whole periods of 60 Hz after 2200 cycles within 0.003 dB at
+every corner (a scratch check of the model at each corner's parameters of run A).
+
+| Attenuation at 60.0 Hz against 1 kHz (dB) | tt | ss_cold | ss_hot | ff_hot | Run |
+|---|---|---|---|---|---|
+| model, the specification's row | 73.89 | 74.88 | 74.64 | 73.07 | A |
+| transistors, extracted core, read with the wander check relaxed | 73.84 to 74.09 | not finished | not finished | 72.12 to 72.15 | N |
+| part in phase, transistors (model) | 1.16e-4 (2.4e-5) | | | 1.74e-4 (9.8e-5) | N, A |
+| part in quadrature, transistors (model) | 1.67e-4 (2.00e-4) | | | 1.76e-4 (1.99e-4) | N, A |
+
+The bench refused both finished records, because the extracted core's output wandered by 2.1 uV
+(tt) and 1.8 uV (ff_hot) rms, 4.7% and 3.3% of the notch tone, over its 2% check, even at the
+lower charge tolerance. Read offline from the same records with the check relaxed and the window
+moved by up to 200 cycles, the figures stay within the ranges above. The model's attenuation
+agrees at tt and is 0.9 dB optimistic at ff_hot. At both corners the transistors' residual has
+about 9e-5 more in phase and 2e-5 to 3e-5 less in quadrature than the model's, which in the model
+is what kz about 0.1% higher and an OTA gain a few percent higher would do. The clock generator's
+real timing at ff_hot and a vcmi of 0.4 V move kz in the capacitance bench by -0.012% and +0.002%
+(scratch runs), so neither is the cause, and the cause is not found. The runs at ss_cold and
+ss_hot had not finished when this was written. The schematic core's notch was not run.
+
+- N: `make notch` at 380cc32, started 2026-12-25 12:28 UTC, about 95 min of ngspice CPU a corner
+  at tt and ff_hot, from the processes' CPU time.
+
 ## Notch depth and OTA gain
 
 kz sets where the notch lies and the OTAs' gain sets how deep it is. Each integrator leaks
