@@ -294,7 +294,7 @@ specification would fail, and *margin* where only margin is lost.
        of wander, over the bench's 2% check, so the bench refuses the records. Read with the check
        relaxed, tt gives 73.84 dB to 74.09 dB against the model's 73.89 and ff_hot 72.12 dB to
        72.15 dB against 73.07, 0.9 dB short. At both corners, and on the core with every coupling
-       moved to ground at ff_hot (scratch run), the transistors hold about 9e-5 more in phase and
+       moved to ground at ff_hot (scratch run), the transistors hold 6e-5 to 9e-5 more in phase and
        2e-5 to 4e-5 less in quadrature than the model, as kz 0.1% higher would. The real clock
        timing and vcmi move kz by 0.012% at most, so the cause is not found, and ss_cold and
        ss_hot had not finished. It stands in the pending list.

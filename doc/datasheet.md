@@ -167,7 +167,7 @@ does.
 | second and third harmonic, extracted core | -119.3, -130.5 | -124.4, -118.6 | -134.5, -112.4 | -113.5, -117.5 | T2 |
 
 At the slow corners the extracted core distorts like the schematic core, within 3 dB, and both
-add 2 dB to 4 dB to the model's third harmonic of the OTAs, which the switches' resistance and
+add 2 dB to 6 dB to the model's third harmonic of the OTAs, which the switches' resistance and
 charge bring. The most distortion is at ss_hot, not at ff_hot, where the OTAs' gain is least. At tt
 and ff_hot the extracted core's output wanders by 1.2 uV and 0.65 uV rms from numerical charge kicks
 (Design failures, "Charge kicks in the extracted core at ff_hot"), and the even harmonics there
@@ -194,15 +194,15 @@ every corner (a scratch check of the model at each corner's parameters of run A)
 |---|---|---|---|---|---|
 | model, the specification's row | 73.89 | 74.88 | 74.64 | 73.07 | A |
 | transistors, extracted core, read with the wander check relaxed | 73.84 to 74.09 | not finished | not finished | 72.12 to 72.15 | N |
-| part in phase, transistors (model) | 1.16e-4 (2.4e-5) | | | 1.74e-4 (9.8e-5) | N, A |
-| part in quadrature, transistors (model) | 1.67e-4 (2.00e-4) | | | 1.76e-4 (1.99e-4) | N, A |
+| part in phase, transistors (model) | 1.16e-4 (2.4e-5) | | | 1.74e-4 (9.8e-5) | N (M) |
+| part in quadrature, transistors (model) | 1.67e-4 (2.00e-4) | | | 1.76e-4 (1.99e-4) | N (M) |
 
 The bench refused both finished records, because the extracted core's output wandered by 2.1 uV
 (tt) and 1.8 uV (ff_hot) rms, 4.7% and 3.3% of the notch tone, over its 2% check, even at the
 lower charge tolerance. Read offline from the same records with the check relaxed and the window
 moved by up to 200 cycles, the figures stay within the ranges above. The model's attenuation
 agrees at tt and is 0.9 dB optimistic at ff_hot. At both corners the transistors' residual has
-about 9e-5 more in phase and 2e-5 to 3e-5 less in quadrature than the model's, which in the model
+8e-5 to 9e-5 more in phase and 2e-5 to 3e-5 less in quadrature than the model's, which in the model
 is what kz about 0.1% higher and an OTA gain a few percent higher would do. The clock generator's
 real timing at ff_hot and a vcmi of 0.4 V move kz in the capacitance bench by -0.012% and +0.002%
 (scratch runs), so neither is the cause, and the cause is not found. The runs at ss_cold and
@@ -210,6 +210,9 @@ ss_hot had not finished when this was written. The schematic core's notch was no
 
 - N: `make notch` at 380cc32, started 2026-12-25 12:28 UTC, about 95 min of ngspice CPU a corner
   at tt and ff_hot, from the processes' CPU time.
+- M: the model's own record of three whole periods of 60 Hz, run on the parameters that `signoff
+  sim signoff/colnotch.toml model` wrote on 2026-12-25 at 06:45 UTC, which give run A's
+  attenuation within 0.01 dB.
 
 ## Notch depth and OTA gain
 
