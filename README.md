@@ -277,7 +277,9 @@ the modes. The clean-clone run at 5f9e7d7 (started 2026-12-25 13:24 UTC), which 
 notch benches outside CI and changes nothing that CI runs, passed the same way with 331 tests,
 but eight long simulations of those benches ran beside it for all of its 40 min 24 s, and it took
 153.8 min of CPU (152 min 52.3 s user, 56.3 s system). That figure is not comparable with the idle
-runs above, and it is over the budget, so the idle figure of this code has still to be taken.
+runs above. The last clean-clone run, at 7c54218 with nothing else running (started 2026-12-25
+14:40 UTC), passed the same way with 332 tests in 20 min 16 s and 140.3 min of CPU (139 min 23.9 s
+user, 52.1 s system), as before these benches.
 
 The THD and notch benches stay out of CI. One corner of either takes about an hour of CPU on the
 extracted core (`transistor_cpu_min` and `cpu_min` in each run's output, listed in the datasheet),
