@@ -29,10 +29,11 @@ def settled(times, samples, frequency=FREQUENCY, count=HARMONICS):
 
 def main():
     found = tones.record(DECK_SOURCE, WAVES, SETTLE_CYCLES, RECORD_CYCLES)
-    transistors = runfiles.sample(found.time, found.output, found.instants())
+    instants = found.instants()
+    transistors = runfiles.sample(found.time, found.output, instants)
     modelled = found.modelled()[0]
     for prefix, samples in (("", transistors), ("model_", modelled)):
-        samples, transient, departure = settled(found.instants(), samples)
+        samples, transient, departure = settled(instants, samples)
         total, orders = figures(samples)
         print(f"{prefix}transient_uv = {1e6 * transient:.2f}")
         print(f"{prefix}fit_departure_uv = {1e6 * departure:.3f}")

@@ -192,6 +192,13 @@ def fit_pole(times, samples, frequencies, pole=None):
     raise ToneError(f"the fit of the poles' transient did not settle in {SEARCH_ROUNDS} rounds")
 
 
+def transient_fit(times, samples, frequencies, pole=None):
+    """(pole, coefficients, rms of what is left) of the tones, a constant and the poles' transient."""
+    pole = fit_pole(times, samples, frequencies, pole)
+    coefficients, squares = least_squares(times, samples, frequencies, pole)
+    return pole, coefficients, math.sqrt(squares / len(times))
+
+
 def without_transient(times, samples, frequencies):
     """(samples less the poles' transient, its amplitude at the first sample, the rms of what the
     fit leaves).
@@ -200,12 +207,10 @@ def without_transient(times, samples, frequencies):
     record that starts 1288 cycles after hold opens still holds a transient of some 30 uV at 207 Hz,
     whose leakage alone reads about -106 dBc at the harmonics.
     """
-    pole = fit_pole(times, samples, frequencies)
-    coefficients, squares = least_squares(times, samples, frequencies, pole)
+    pole, coefficients, departure = transient_fit(times, samples, frequencies)
     mode = pole ** np.arange(len(times))
     transient = coefficients[-2] * mode.real + coefficients[-1] * mode.imag
-    return (samples - transient, abs(complex(coefficients[-2], coefficients[-1])),
-            math.sqrt(squares / len(times)))
+    return samples - transient, abs(complex(coefficients[-2], coefficients[-1])), departure
 
 
 def checked(pole):
@@ -229,9 +234,7 @@ def notch_residual(times, inputs, outputs, notch, reference, pole=None):
     """
     frequencies = (notch, reference)
     inputs_fit, _ = least_squares(times, inputs, frequencies)
-    pole = fit_pole(times, outputs, frequencies, pole)
-    outputs_fit, squares = least_squares(times, outputs, frequencies, pole)
-    departure = math.sqrt(squares / len(times))
+    pole, outputs_fit, departure = transient_fit(times, outputs, frequencies, pole)
     x_notch, x_reference = phasors(inputs_fit, frequencies)
     y_notch, y_reference = phasors(outputs_fit, frequencies)
     largest = max(abs(x_notch), abs(x_reference))
