@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_SPICE := build/seq/colnotch_seq.spice
 export TMPDIR := /tmp
 
-.PHONY: all build seq layout render generated clkgen model crossterms plots flow crossings mismatch thd thd-schematic notch notch-schematic test pytest signoff pending clean
+.PHONY: all build seq layout render generated clkgen model crossterms capacitance-clkgen plots flow crossings mismatch thd thd-schematic notch notch-schematic test pytest signoff pending clean
 
 # build, then the step bench at tt
 all: build
@@ -52,6 +52,11 @@ model: build
 # the largest cross terms of the core's charge matrix at tt and what each does to the model's notch
 crossterms: model
 	$(PYTHON) -m colnotch.crossterms build/signoff/colnotch.sim.model/spec/model/tt
+
+# the core's charge matrix at every corner with ideal phases and with the clock generator's own
+# edges, side by side (kz_p and kz_n in each; about 2 CPU minutes a corner for the clock generator's)
+capacitance-clkgen: build
+	signoff sim signoff/colnotch.toml capacitance capacitance_clkgen -j 4 --out build/signoff/capacitance-clkgen
 
 # the datasheet's response and step plots, from the folders of the last signoff run
 plots:

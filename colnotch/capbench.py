@@ -17,6 +17,13 @@ Coupling counts in the branch whose charge it moves, and capacitance to ground c
 load. The load is the charge that a LOAD_V step of a node's own source draws, once in its transfer
 phase and once in the other phase. The difference between the two is the node side of the switched
 branches, which takes the node's error voltage away every cycle.
+
+The phases come from ideal pulses with one edge time, or (clocks="clkgen") from the clock generator
+itself, driven by an ideal clock and loaded by the top level's wiring, as in the filter. Charge
+injection depends on the edges: with pulses kz has a minimum near 1.5 ns edges and rises by 0.03%
+at 6 ns, and the clock generator's edges (0.2 ns to 0.9 ns at tt in this bench) give a kz 0.04%
+above the 3 ns pulses' at tt (scratch runs of 2026-12-25). The model takes the pulses' charges,
+because the clock generator costs five times the CPU.
 """
 
 import dataclasses
@@ -78,6 +85,9 @@ class Timing:
     spacing: int = 5
     settled: int = 3
     max_step: float = 100e-9
+    # With the clock generator, its clock rises this long before each cycle starts, so that p2
+    # falls near the cycle's start (3.2 ns after the clock's edge in the whole filter at tt).
+    clock_lead: float = 3e-9
 
     def phase_start(self, cycle, phase):
         """Rising edge of p1 or p2 in a cycle; each cycle starts as p2 falls."""
@@ -172,7 +182,47 @@ def phase_source(name, timing, phase, delayed, high, low):
             f"{number(timing.edge)} {number(timing.edge)} {number(width)} {number(timing.period)})")
 
 
-def deck(header, netlist, ports, vdd, timing=Timing(), options=OPTIONS):
+# The clock generator's outputs, and the top level whose wiring loads them
+CLOCKS = ("p1", "p1_n", "p1d", "p1d_n", "p2", "p2_n", "p2d", "p2d_n")
+TOP = Path(__file__).resolve().parent.parent / "ip" / "colnotch.spice"
+
+
+def phase_wiring(top_text):
+    """The top level's capacitors from each clock line to vss, as SPICE lines."""
+    found = []
+    for line in top_text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("c") and words[1] in CLOCKS \
+                and words[2] == "vss":
+            found.append(f"{words[0]} {words[1]} 0 {words[3]}")
+    if sorted(line.split()[1] for line in found) != sorted(CLOCKS):
+        raise BenchError(f"the top level does not load every clock line once: {found}")
+    return found
+
+
+def clock_sources(timing, vdd, clocks):
+    """Lines that drive the eight phases: ideal pulses, or the clock generator."""
+    if clocks == "ideal":
+        lines = []
+        for phase in ("p1", "p2"):
+            for delayed in (False, True):
+                name = phase + ("d" if delayed else "")
+                lines.append(phase_source(name, timing, phase, delayed, vdd, 0.0))
+                lines.append(phase_source(name + "_n", timing, phase, delayed, 0.0, vdd))
+        return lines
+    if clocks == "clkgen":
+        # clk is high in p1: it falls as p1 ends and rises as p2 ends, clock_lead early.
+        fall = timing.phase_end(0, "p1") - timing.clock_lead
+        low = timing.period / 2 - timing.edge
+        return [f"Vclk clk 0 pulse({number(vdd)} 0 {number(fall)} {number(timing.edge)} "
+                f"{number(timing.edge)} {number(low)} {number(timing.period)})",
+                f"Vrun run 0 {number(vdd)}",
+                f"xclkgen vdd vss clk run {' '.join(CLOCKS)} colnotch_clkgen",
+                *phase_wiring(TOP.read_text())]
+    raise BenchError(f"unknown clocks {clocks!r}: ideal or clkgen")
+
+
+def deck(header, netlist, ports, vdd, timing=Timing(), options=OPTIONS, clocks="ideal"):
     vcm = vdd / 2
     lines = ["colnotch_core capacitance: charge per volt of every branch",
              f".include {header}",
@@ -188,11 +238,7 @@ def deck(header, netlist, ports, vdd, timing=Timing(), options=OPTIONS):
              f"Vhold_n hold_n 0 {number(vdd)}",
              "",
              "* phases, each cycle starting as p2 falls"]
-    for phase in ("p1", "p2"):
-        for delayed in (False, True):
-            name = phase + ("d" if delayed else "")
-            lines.append(phase_source(name, timing, phase, delayed, vdd, 0.0))
-            lines.append(phase_source(name + "_n", timing, phase, delayed, 0.0, vdd))
+    lines += clock_sources(timing, vdd, clocks)
 
     lines += ["", "* driven terminals, one step each"]
     for terminal, time in timing.steps():
@@ -377,17 +423,23 @@ def report(matrix, loads, target=None):
     return lines, name
 
 
-def measure(folder, header, netlist, vdd, timing=Timing(), options=OPTIONS, ngspice="ngspice"):
+def measure(folder, header, netlist, vdd, timing=Timing(), options=OPTIONS, clocks="ideal",
+            ngspice="ngspice"):
     ports = subckt_ports(Path(netlist).read_text(errors="replace"))
-    text = deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, timing, options)
+    text = deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, timing, options,
+                clocks)
     path = simulate(folder, text, ngspice)
     time, charges = read_charges(path, timing.stop())
     return branch_matrix(time, charges, timing), node_loads(time, charges, timing)
 
 
-def main():
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments not in ([], ["--clocks", "ideal"], ["--clocks", "clkgen"]):
+        raise BenchError(f"usage: python3 -m colnotch.capbench [--clocks ideal|clkgen], not {arguments}")
+    clocks = arguments[1] if arguments else "ideal"
     folder, header, netlist, vdd = runfiles.signoff_environment()
-    matrix, loads = measure(folder, header, netlist, vdd)
+    matrix, loads = measure(folder, header, netlist, vdd, clocks=clocks)
     lines, cross_name = report(matrix, loads)
     for name, value, form in lines:
         print(f"{name} = {value:{form}}")

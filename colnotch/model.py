@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from colnotch import calc, capbench, runfiles
+from colnotch import calc, capbench, lagbench, runfiles
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = (ROOT / "model" / "colnotch_model.sv", ROOT / "model" / "model_bench.sv")
@@ -38,6 +38,11 @@ CAPACITANCE_OPTIONS = "reltol=1e-5"
 
 # A gain this large leaves the OTA's input voltage below 1e-30 V: the infinite-gain reference.
 INFINITE_GAIN = 1e30
+
+# The left plates' charge is frozen as p2 falls, 3.2 ns after the clock's rising edge in the whole
+# filter at tt and at ff_hot (scratch runs of 2026-12-25). The model's phase ends are the clock's
+# edges, so its own benches sample this much before the left plates do.
+P2_FALL_S = 3.2e-9
 
 # Runs
 # The poles' time constant is 143 cycles, so 2500 cycles leave 2e-8 of a sine's start, and
@@ -231,9 +236,9 @@ def small_signal_gain(table):
 
 # Parameter file
 
-def parameter_text(vcm, matrix, loads, tables):
+def parameter_text(vcm, matrix, loads, tables, lags=(0.0, 0.0)):
     """The model's parameter file: the charge matrix in F per volt, each node's loads in F in
-    both phases, OTA offsets and gain tables."""
+    both phases, OTA offsets and gain tables, and OTA2's lag in s at the end of p1 and of p2."""
     lines = [f"vcm {vcm:.17e}"]
     for index, kind in enumerate(("unswitched", "switched")):
         for terminal in TERMINALS:
@@ -245,6 +250,7 @@ def parameter_text(vcm, matrix, loads, tables):
     for index, (offset, outputs, gains) in enumerate(tables, start=1):
         lines += [f"ota{index}_offset {offset:.17e}", f"ota{index}_points {len(outputs)}"]
         lines += [f"ota{index} {output:.17e} {gain:.17e}" for output, gain in zip(outputs, gains)]
+    lines += [f"ota2_lag_{phase} {lag:.17e}" for phase, lag in zip(("p1", "p2"), lags)]
     lines.append("end 0")
     return "\n".join(lines) + "\n"
 
@@ -265,14 +271,23 @@ def build(folder, iverilog="iverilog"):
     return target
 
 
-def simulate(program, folder, parameters, inputs, name, hold=HOLD_CYCLES, vvp="vvp"):
-    """(out, out1) at the end of every p2 for inputs of shape (cycles, 2)."""
+def simulate(program, folder, parameters, inputs, name, hold=HOLD_CYCLES, rates=None,
+             sample_lead=P2_FALL_S, vvp="vvp"):
+    """(out, out1) at the end of every p2 for inputs of shape (cycles, 2), the input at the end
+    of p1 and of p2, and its rates in V/s at those instants (still if not given). The left plates
+    sample sample_lead seconds after the end of p2."""
     folder = Path(folder)
+    inputs = np.asarray(inputs, float)
+    rates = np.zeros_like(inputs) if rates is None else np.asarray(rates, float)
+    if inputs.ndim != 2 or inputs.shape[1] != 2 or rates.shape != inputs.shape:
+        raise ModelError(f"the model takes inputs and rates of shape (cycles, 2), not "
+                         f"{inputs.shape} and {rates.shape}")
     source, sink = folder / f"{name}.in", folder / f"{name}.out"
-    np.savetxt(source, np.asarray(inputs, float), fmt="%.17e")
+    np.savetxt(source, np.hstack([inputs, rates]), fmt="%.17e")
     sink.unlink(missing_ok=True)
     result = subprocess.run([vvp, "-n", str(program), f"+model_parameters={parameters}",
-                             f"+input={source}", f"+output={sink}", f"+hold={hold}"],
+                             f"+input={source}", f"+output={sink}", f"+hold={hold}",
+                             f"+sample_lead={sample_lead:.17e}"],
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout.upper() or "ERROR" in result.stdout.upper():
         raise ModelError(f"the model's run {name} failed: {result.stdout.strip()[-2000:]}")
@@ -287,6 +302,13 @@ def simulate(program, folder, parameters, inputs, name, hold=HOLD_CYCLES, vvp="v
 def sine(frequency, amplitude, cycles):
     times = (np.arange(cycles)[:, None] + np.array([0.5, 1.0])) / CLOCK
     return amplitude * np.sin(2 * math.pi * frequency * times)
+
+
+def sine_rate(frequency, amplitude, cycles):
+    """The rate of sine() in V/s at the same instants."""
+    times = (np.arange(cycles)[:, None] + np.array([0.5, 1.0])) / CLOCK
+    omega = 2 * math.pi * frequency
+    return amplitude * omega * np.cos(omega * times)
 
 
 def step(level, before, cycles):
@@ -385,9 +407,14 @@ def frequency_response(program, folder, parameters, frequencies, settle=SETTLE_C
 def figures(program, folder, parameters, ideal):
     """Every figure of the model at one set of parameters, as (name, value, format)."""
     notch_input = sine(NOTCH_HZ, AMPLITUDE_V, SETTLE_CYCLES + NOTCH_CYCLES)
-    notch = simulate(program, folder, parameters, notch_input, "notch")[0][SETTLE_CYCLES:]
+    notch = simulate(program, folder, parameters, notch_input, "notch",
+                     rates=sine_rate(NOTCH_HZ, AMPLITUDE_V, SETTLE_CYCLES + NOTCH_CYCLES))[0]
+    notch = notch[SETTLE_CYCLES:]
     reference_input = sine(REFERENCE_HZ, AMPLITUDE_V, SETTLE_CYCLES + REFERENCE_CYCLES)
-    reference = simulate(program, folder, parameters, reference_input, "reference")[0][SETTLE_CYCLES:]
+    reference = simulate(program, folder, parameters, reference_input, "reference",
+                         rates=sine_rate(REFERENCE_HZ, AMPLITUDE_V,
+                                         SETTLE_CYCLES + REFERENCE_CYCLES))[0]
+    reference = reference[SETTLE_CYCLES:]
     notch_input, reference_input = notch_input[SETTLE_CYCLES:, 1], reference_input[SETTLE_CYCLES:, 1]
 
     small = step(Q_STEP_V, Q_STEP_CYCLE, Q_STEP_CYCLE + Q_FIT[1] + 1)
@@ -416,6 +443,7 @@ class Parameters:
     matrix: dict
     loads: dict
     inputs: dict
+    lags: tuple
 
 
 # The specification's least attenuation at 60.0 Hz
@@ -443,6 +471,8 @@ def parameters(folder, header, netlist, vdd):
     """This run's model parameters, written to model.par and, with ideal OTAs, to ideal.par."""
     folder = Path(folder)
     tables, inputs = ota_tables(folder, header, netlist, vdd)
+    # Ideal phases: with the clock generator's own edges kz comes out 0.03% to 0.04% higher at tt
+    # and the slow corners (make capacitance-clkgen), at five times the capacitance bench's CPU.
     matrix, measured = capbench.measure(folder, header, netlist, vdd, options=CAPACITANCE_OPTIONS)
     values, _ = capbench.branch_values(matrix)
     for side in SIDES:
@@ -450,10 +480,12 @@ def parameters(folder, header, netlist, vdd):
         if missing:
             raise ModelError(f"no positive charge measured for {', '.join(missing)} on side {side}")
     loads = node_loads(measured, inputs, wire_loads())
+    lags = lagbench.measure(folder, header, netlist, vdd, tables[1])
     actual, ideal = folder / "model.par", folder / "ideal.par"
-    actual.write_text(parameter_text(vdd / 2, matrix, loads, tables))
+    actual.write_text(parameter_text(vdd / 2, matrix, loads, tables, lags))
+    # Ideal OTAs have infinite transconductance as well as gain, so no lag.
     ideal.write_text(parameter_text(vdd / 2, matrix, loads, ideal_tables(tables)))
-    return Parameters(actual, ideal, tables, matrix, loads, inputs)
+    return Parameters(actual, ideal, tables, matrix, loads, inputs, lags)
 
 
 def main():
@@ -465,6 +497,8 @@ def main():
         print(f"ota{index}_offset_mv = {1e3 * table[0]:+.4f}")
         print(f"ota{index}_gain_db = {20 * math.log10(small_signal_gain(table)):.3f}")
     print(f"ota_input_ff = {1e15 * found.inputs['s1p']:.3f}")
+    for phase, lag in zip(("p1", "p2"), found.lags):
+        print(f"ota2_lag_{phase}_ns = {1e9 * lag:.3f}")
     values, cross = capbench.branch_values(found.matrix)
     kz = calc.loop_coefficients(values["p"]).kz
     print(f"kz_p = {kz:.6e}")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from colnotch import model, runfiles, tones
+from colnotch import model, runfiles, step, tones
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK_SOURCE = ROOT / "benches" / "notch.sp"
@@ -32,7 +32,13 @@ def long_residual(program, folder, parameters):
     """The model's residual from whole periods of both tones once its transient has died away."""
     cycles = LONG_SETTLE_CYCLES + LONG_RECORD_CYCLES
     inputs = model.sine(NOTCH_HZ, NOTCH_V, cycles) + model.sine(REFERENCE_HZ, REFERENCE_V, cycles)
-    output = model.simulate(program, folder, parameters, inputs, "notch_long")[0][LONG_SETTLE_CYCLES:]
+    rates = (model.sine_rate(NOTCH_HZ, NOTCH_V, cycles)
+             + model.sine_rate(REFERENCE_HZ, REFERENCE_V, cycles))
+    # The left plates sample as long after the model's phase ends as in the short record, so that
+    # the two differ only by the method.
+    output = model.simulate(program, folder, parameters, inputs, "notch_long", rates=rates,
+                            sample_lead=step.SAMPLE_LEAD_S + model.P2_FALL_S)[0]
+    output = output[LONG_SETTLE_CYCLES:]
     sampled = inputs[LONG_SETTLE_CYCLES:, 1]
     notch = model.tone(output, NOTCH_HZ) / model.tone(sampled, NOTCH_HZ)
     return notch / model.gain(sampled, output, REFERENCE_HZ)

@@ -208,10 +208,26 @@ def release_cycle(time, hold, period, vdd):
     return int(np.floor(time[first] / period))
 
 
+def phase_ends(period, cycles):
+    """The instants at which the benches sample, SAMPLE_LEAD_S before each phase ends."""
+    return (np.arange(cycles)[:, None] + np.array([0.5, 1.0])) * period - SAMPLE_LEAD_S
+
+
 def model_inputs(time, inputs, period, cycles):
     """Differential input at the end of p1 and of p2 of every cycle, as the model takes it."""
-    ends = (np.arange(cycles)[:, None] + np.array([0.5, 1.0])) * period - SAMPLE_LEAD_S
-    return runfiles.sample(time, inputs, ends.ravel()).reshape(cycles, 2)
+    return runfiles.sample(time, inputs, phase_ends(period, cycles).ravel()).reshape(cycles, 2)
+
+
+# The input's rate by a central difference over this much either side of each sampling instant,
+# well inside the quiet end of the phase
+RATE_SPAN_S = 20e-9
+
+
+def model_rates(time, inputs, period, cycles, span=RATE_SPAN_S):
+    """The input's rate in V/s at the end of p1 and of p2 of every cycle."""
+    ends = phase_ends(period, cycles).ravel()
+    rise = runfiles.sample(time, inputs, ends + span) - runfiles.sample(time, inputs, ends - span)
+    return (rise / (2 * span)).reshape(cycles, 2)
 
 
 def difference(transistors, modelled, first, cycles=HOLD_CYCLES):
@@ -238,7 +254,9 @@ def agreement(folder, header, netlist, vdd, time, output, inputs, hold, period, 
     found = model.parameters(folder, header, netlist, vdd)
     program = model.build(folder)
     modelled = model.simulate(program, folder, found.actual, model_inputs(time, inputs, period, cycles),
-                              "step", hold=released + 1)[0]
+                              "step", hold=released + 1,
+                              rates=model_rates(time, inputs, period, cycles),
+                              sample_lead=SAMPLE_LEAD_S + model.P2_FALL_S)[0]
     error, worst = difference(transistors, modelled, first)
     return error, worst, 100 * (transistors[first] - modelled[first]) / FULL_SCALE_V, released
 

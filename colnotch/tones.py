@@ -60,13 +60,17 @@ class Record:
         print(f"cpu_min = {cpu_minutes():.2f}")
 
     def modelled(self):
-        """The real-number model's output over the record, on this run's own sampled input, with
-        this corner's OTA curves and the core's charges, and hold opening on the same edge."""
+        """The real-number model's output over the record, on this run's own sampled input and its
+        rate, with this corner's OTA curves, OTA2's lag and the core's charges, the left plates
+        sampling as p2 falls, and hold opening on the same edge."""
         found = model.parameters(self.folder, self.header, self.netlist, self.vdd)
         program = model.build(self.folder)
-        inputs = step.model_inputs(self.time, self.inputs, self.period, self.cycles[-1] + 1)
+        count = self.cycles[-1] + 1
+        inputs = step.model_inputs(self.time, self.inputs, self.period, count)
+        rates = step.model_rates(self.time, self.inputs, self.period, count)
         output = model.simulate(program, self.folder, found.actual, inputs, "tones",
-                                hold=self.released + 1)[0]
+                                hold=self.released + 1, rates=rates,
+                                sample_lead=step.SAMPLE_LEAD_S + model.P2_FALL_S)[0]
         return output[self.cycles], program, found
 
 

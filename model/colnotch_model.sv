@@ -6,6 +6,14 @@
 // The charge matrix, the node loads and the OTA curves come from a parameter file that
 // colnotch.model writes from simulations of the same corner and sample (+model_parameters=FILE in
 // place of the PARAMETERS default).
+//
+// Two effects of time within a phase enter at its end. The input cap I feeds s2 all the time, so
+// o2 is still moving as a phase ends, at a rate that the input's rate sets through the charge
+// matrix. OTA2 needs an input voltage to drive that rate into its load, lag = C_load / gm, which
+// the file gives for the end of p1 and of p2. And every left plate's charge is frozen as its
+// node-side switch opens, when p2 falls, which is +sample_lead=SECONDS after the instant at which
+// the model takes its phase end (0 if not given); the left plates take their terminals' level
+// moved on by the rate over that time.
 
 `timescale 1ns/1ps
 
@@ -18,6 +26,7 @@ module colnotch_model #(
   input  logic hold,
   input  real  inp,
   input  real  inn,
+  input  real  rate,   // d(inp - inn)/dt at the end of the phase, in V/s
   output real  outp,
   output real  outn,
   output real  out1    // o1p - o1n
@@ -56,6 +65,10 @@ module colnotch_model #(
   real unswitched[TERMINALS][NODES], switched[TERMINALS][NODES];
   real transfer_load[NODES], hold_load[NODES];
   real offset[2];
+  // OTA2's input voltage per V/s of its output, at the end of p1 and of p2. Nothing feeds s1
+  // between transfers, so o1 holds still as a phase ends and OTA1 needs no such term.
+  real lag[2];
+  real sample_lead;
   int  points[2];
   real table_v[2][MAX_POINTS], table_gain[2][MAX_POINTS];
 
@@ -66,6 +79,8 @@ module colnotch_model #(
   real node[NODES];
   real last[TERMINALS];
   real sampled[TERMINALS];
+  // Output rates at the end of the last phase, in V/s
+  real rate1, rate2;
 
   // Parameter file
   integer file;
@@ -123,7 +138,13 @@ module colnotch_model #(
     end
     read_ota(0);
     read_ota(1);
+    read_value("ota2_lag_p1", lag[P1]);
+    read_value("ota2_lag_p2", lag[P2]);
+    if (lag[P1] < 0.0 || lag[P2] < 0.0)
+      $fatal(1, "colnotch_model: %s: OTA2's lag is negative", path);
     read_value("end", value);
+    sample_lead = 0.0;
+    if ($value$plusargs("sample_lead=%f", value)) sample_lead = value;
     $fclose(file);
     clear();
   end
@@ -157,17 +178,53 @@ module colnotch_model #(
     return offset[ota] + v / gain;
   endfunction
 
-  // Terminal voltage against vcm, with the outputs at first (o1p - o1n) and second (o2p - o2n)
-  function automatic real terminal(input int t, input real first, input real second);
+  // Terminal voltage against vcm, or with rates set its rate, with the outputs (or their rates) at
+  // first (o1p - o1n) and second (o2p - o2n)
+  function automatic real terminal_value(input bit rates, input int t, input real first,
+                                         input real second);
     case (t)
-      INP: return inp - vcm;
-      INN: return inn - vcm;
+      INP: return rates ? rate / 2 : inp - vcm;
+      INN: return rates ? -rate / 2 : inn - vcm;
       O1P: return first / 2;
       O1N: return -first / 2;
       O2P: return second / 2;
       default: return -second / 2;
     endcase
   endfunction
+
+  function automatic real terminal(input int t, input real first, input real second);
+    return terminal_value(1'b0, t, first, second);
+  endfunction
+
+  function automatic real terminal_rate(input int t, input real first, input real second);
+    return terminal_value(1'b1, t, first, second);
+  endfunction
+
+  // Rate of a node's voltage for given output rates. With the switches still, the unswitched
+  // branches move it, and so do s2's switched branches in p2, whose left plates follow their
+  // terminals until p2 falls. s1's switched branches carry what their left plates sampled.
+  function automatic real node_rate(input int s, input bit phase, input real first,
+                                    input real second);
+    real charge;
+    bit transfer, second_node;
+    second_node = s == S2P || s == S2N;
+    transfer = second_node ? phase == P2 : phase == P1;
+    charge = 0.0;
+    for (int t = 0; t < TERMINALS; t++) begin
+      charge += unswitched[t][s] * terminal_rate(t, first, second);
+      if (transfer && second_node) charge += switched[t][s] * terminal_rate(t, first, second);
+    end
+    return charge / (transfer ? transfer_load[s] : hold_load[s]);
+  endfunction
+
+  // The output rates that hold both OTAs' inputs still against the input's rate
+  task automatic output_rates(input bit phase);
+    real a1, b11, b12, a2, b21, b22, determinant;
+    differences(1'b1, phase, a1, b11, b12, a2, b21, b22);
+    determinant = b11 * b22 - b12 * b21;
+    rate1 = (b12 * a2 - b22 * a1) / determinant;
+    rate2 = (b21 * a1 - b11 * a2) / determinant;
+  endtask
 
   // Node voltage at the end of a phase. Its unswitched part kept its charge from the last phase,
   // and in its transfer phase the switched branches join it with the charge of their left plates
@@ -187,16 +244,18 @@ module colnotch_model #(
     return charge / (transfer ? transfer_load[s] : hold_load[s]);
   endfunction
 
-  // Both OTAs at the end of a phase: every node voltage is affine in (v1, v2), and each OTA sets
-  // the difference of its two nodes, vid1 = s1n - s1p and vid2 = s2n - s2p.
-  task automatic balance(input bit phase);
+  // Each OTA's input, vid1 = s1n - s1p and vid2 = s2n - s2p, is affine in the outputs (v1, v2):
+  // vid1 = a1 + b11 v1 + b12 v2 and vid2 = a2 + b21 v1 + b22 v2, for the node voltages or, with
+  // rates set, for their rates against the outputs' rates.
+  task automatic differences(input bit rates, input bit phase, output real a1, output real b11,
+                             output real b12, output real a2, output real b21, output real b22);
     real start[NODES], by_first[NODES], by_second[NODES];
-    real a1, b11, b12, a2, b21, b22;
-    real r1, r2, j11, j22, slope1, slope2, determinant, change1, change2;
     for (int s = 0; s < NODES; s++) begin
-      start[s] = node_voltage(s, phase, 0.0, 0.0);
-      by_first[s] = node_voltage(s, phase, 1.0, 0.0) - start[s];
-      by_second[s] = node_voltage(s, phase, 0.0, 1.0) - start[s];
+      start[s] = rates ? node_rate(s, phase, 0.0, 0.0) : node_voltage(s, phase, 0.0, 0.0);
+      by_first[s] = (rates ? node_rate(s, phase, 1.0, 0.0) : node_voltage(s, phase, 1.0, 0.0))
+                    - start[s];
+      by_second[s] = (rates ? node_rate(s, phase, 0.0, 1.0) : node_voltage(s, phase, 0.0, 1.0))
+                     - start[s];
     end
     a1 = start[S1N] - start[S1P];
     b11 = by_first[S1N] - by_first[S1P];
@@ -204,11 +263,19 @@ module colnotch_model #(
     a2 = start[S2N] - start[S2P];
     b21 = by_first[S2N] - by_first[S2P];
     b22 = by_second[S2N] - by_second[S2P];
+  endtask
 
+  // Both OTAs at the end of a phase: every node voltage is affine in (v1, v2), and each OTA sets
+  // the difference of its two nodes.
+  task automatic balance(input bit phase);
+    real a1, b11, b12, a2, b21, b22;
+    real r1, r2, j11, j22, slope1, slope2, determinant, change1, change2;
+    differences(1'b0, phase, a1, b11, b12, a2, b21, b22);
+    output_rates(phase);
     for (int iteration = 0; iteration < 50; iteration++) begin
       r1 = a1 + b11 * v1 + b12 * v2 - input_voltage(0, v1);
       slope1 = input_slope;
-      r2 = a2 + b21 * v1 + b22 * v2 - input_voltage(1, v2);
+      r2 = a2 + b21 * v1 + b22 * v2 - input_voltage(1, v2) - lag[phase] * rate2;
       slope2 = input_slope;
       j11 = b11 - slope1;
       j22 = b22 - slope2;
@@ -218,10 +285,18 @@ module colnotch_model #(
       v1 -= change1;
       v2 -= change2;
       if (change1 < 1e-14 && change1 > -1e-14 && change2 < 1e-14 && change2 > -1e-14) begin
-        for (int s = 0; s < NODES; s++) node[s] = node_voltage(s, phase, v1, v2);
+        for (int s = 0; s < NODES; s++) begin
+          node[s] = node_voltage(s, phase, v1, v2);
+          // s2's switched branches stay on it until p2 falls, sample_lead later, while their
+          // left plates follow o1 and o2. The charge that they take on meanwhile is left on s2.
+          if (phase == P2 && (s == S2P || s == S2N))
+            for (int t = 0; t < TERMINALS; t++)
+              node[s] += sample_lead * switched[t][s] * terminal_rate(t, rate1, rate2)
+                         / hold_load[s];
+        end
         for (int t = 0; t < TERMINALS; t++) begin
           last[t] = terminal(t, v1, v2);
-          if (phase == P2) sampled[t] = last[t];
+          if (phase == P2) sampled[t] = last[t] + sample_lead * terminal_rate(t, rate1, rate2);
         end
         return;
       end
@@ -233,6 +308,8 @@ module colnotch_model #(
   task automatic clear();
     v1 = 0.0;
     v2 = 0.0;
+    rate1 = 0.0;
+    rate2 = 0.0;
     for (int s = 0; s < NODES; s++) node[s] = 0.0;
     for (int t = 0; t < TERMINALS; t++) begin
       last[t] = terminal(t, 0.0, 0.0);

@@ -17,6 +17,7 @@ module logic_bench;
   logic en;
   logic run, hold, hold_n;
   real  inp, inn, outp, outn, out1;
+  real  rate = 0.0;   // the step moves between phase ends, so the input is still at each
 
   colnotch_seq sequencer (.*);
   colnotch_model model (.*);

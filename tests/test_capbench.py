@@ -246,3 +246,38 @@ def test_the_command_exits_non_zero_outside_a_run(tmp_path):
     assert "SIGNOFF_DIR" in result.stderr
     assert "=" not in result.stdout
 
+
+
+def test_clock_generator_drives_the_phases_with_the_top_levels_wiring():
+    lines = capbench.clock_sources(capbench.Timing(), 1.8, "clkgen")
+    assert any(line.startswith("xclkgen vdd vss clk run p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n")
+               for line in lines)
+    loaded = sorted(line.split()[1] for line in lines if line.startswith("c"))
+    assert loaded == sorted(capbench.CLOCKS)
+    # the clock falls as p1 ends, clock_lead early, and no ideal phase is left
+    timing = capbench.Timing()
+    clock = next(line for line in lines if line.startswith("Vclk"))
+    assert float(clock.split("pulse(")[1].split()[2]) == pytest.approx(
+        timing.phase_end(0, "p1") - timing.clock_lead)
+    assert not any(line.startswith("Vp") for line in lines)
+
+
+def test_ideal_clocks_are_eight_pulses():
+    lines = capbench.clock_sources(capbench.Timing(), 1.8, "ideal")
+    assert sorted(line.split()[1] for line in lines) == sorted(capbench.CLOCKS)
+
+
+def test_unknown_clocks_and_unloaded_clock_lines_are_refused():
+    with pytest.raises(runfiles.RunError):
+        capbench.clock_sources(capbench.Timing(), 1.8, "nokit")
+    top = capbench.TOP.read_text()
+    with pytest.raises(runfiles.RunError):
+        capbench.phase_wiring("\n".join(line for line in top.splitlines()
+                                        if not line.startswith("cwp2d ")))
+
+
+def test_main_takes_only_the_clocks_option():
+    with pytest.raises(runfiles.RunError):
+        capbench.main(["--clocks", "nokit"])
+    with pytest.raises(runfiles.RunError):
+        capbench.main(["--edges"])

@@ -369,3 +369,124 @@ def test_gain_for_notch_out_of_reach_fails():
     with pytest.raises(runfiles.RunError):
         model.gain_for_notch({side: values for side in calc.SIDES}, phase_loads(values, calc.Strays()),
                              "p", depth=200.0)
+
+
+# OTA2's lag and the left plates' sampling instant
+
+def write_lagged(tmp_path, matrix, loads, tables, lags, name):
+    parameters = tmp_path / f"{name}.par"
+    parameters.write_text(model.parameter_text(0.9, matrix, loads, tables, lags))
+    return parameters
+
+
+def ramp(rate, cycles):
+    times = (np.arange(cycles)[:, None] + np.array([0.5, 1.0])) / CLOCK
+    return rate * times, np.full((cycles, 2), rate)
+
+
+def test_lag_acts_only_through_the_inputs_rate(tmp_path):
+    values = caps()
+    matrix, loads = named(values), phase_loads(values, calc.Strays())
+    program = model.build(tmp_path)
+    vin = np.r_[np.zeros(10), np.full(60, 0.3)]
+    inputs = np.column_stack([vin, vin])
+    found = [model.simulate(program, tmp_path,
+                            write_lagged(tmp_path, matrix, loads, flat_tables(3000.0), lags, name),
+                            inputs, name)[0]
+             for lags, name in (((0.0, 0.0), "still"), ((2e-7, 3e-7), "lagged"))]
+    assert np.array_equal(found[0], found[1])
+
+
+def test_lag_on_a_ramp_is_an_offset_of_lag_times_o2s_rate(tmp_path):
+    # On a steady ramp o2 moves at -I/B times the input's rate at the end of p1, and at -I/(B + E)
+    # at the end of p2, where E joins s2. Lags chosen to give the same input voltage in both
+    # phases must then act as that offset of OTA2.
+    values = caps()
+    matrix, loads = named(values), phase_loads(values, calc.Strays())
+    rate, offset = -1000.0, 1e-4
+    rate_p1 = -values["I"] / values["B"] * rate
+    rate_p2 = -values["I"] / (values["B"] + values["E"]) * rate
+    lags = (offset / rate_p1, offset / rate_p2)
+    inputs, rates = ramp(rate, 50)
+    program = model.build(tmp_path)
+    lagged = model.simulate(program, tmp_path,
+                            write_lagged(tmp_path, matrix, loads, flat_tables(3000.0), lags, "lag"),
+                            inputs, "lag", rates=rates, sample_lead=0.0)[0]
+    offset_tables = [flat_tables(3000.0)[0], (offset, *flat_tables(3000.0)[1][1:])]
+    shifted = model.simulate(program, tmp_path,
+                             write_lagged(tmp_path, matrix, loads, offset_tables, (0.0, 0.0), "off"),
+                             inputs, "off", rates=rates, sample_lead=0.0)[0]
+    assert np.max(np.abs(lagged - shifted)) < 1e-12
+    assert np.max(np.abs(lagged[model.HOLD_CYCLES:])) > 1e-6
+
+
+def without(matrix, terminal, node):
+    """The matrix with the switched branch from terminal (o1, o2 or in) into node (s1, s2) taken out."""
+    return planted(matrix, {(f"{terminal}{a}", f"{node}{b}"): (0.0, -matrix[f"{terminal}{a}", f"{node}{b}"][1])
+                            for a in calc.SIDES for b in calc.SIDES})
+
+
+def test_sample_lead_moves_the_left_plates_sample_on_by_the_rate(tmp_path):
+    # With C and E taken out, o2's rate reaches no left plate, so a lead on a steady ramp must act
+    # as the same ramp moved on by lead times its rate, which the continuous I does not see.
+    values = caps()
+    matrix = without(without(named(values), "o2", "s1"), "o2", "s2")
+    loads = phase_loads(values, calc.Strays())
+    rate, lead = 2000.0, 60e-9
+    inputs, rates = ramp(rate, 40)
+    program = model.build(tmp_path)
+    parameters = write_lagged(tmp_path, matrix, loads, flat_tables(3000.0), (0.0, 0.0), "lead")
+    led = model.simulate(program, tmp_path, parameters, inputs, "led", rates=rates,
+                         sample_lead=lead)
+    moved = model.simulate(program, tmp_path, parameters, inputs + lead * rate, "moved",
+                           rates=rates, sample_lead=0.0)
+    assert np.max(np.abs(led[0] - moved[0])) < 1e-12
+    assert np.max(np.abs(led[1] - moved[1])) < 1e-12
+    plain = model.simulate(program, tmp_path, parameters, inputs, "plain", rates=rates,
+                           sample_lead=0.0)
+    assert np.max(np.abs(led[1] - plain[1])) > 1e-6
+
+
+def test_model_refuses_a_negative_lag(tmp_path):
+    values = caps()
+    parameters = write_lagged(tmp_path, named(values), phase_loads(values, calc.Strays()),
+                              flat_tables(3000.0), (1e-7, -1e-9), "negative")
+    with pytest.raises(runfiles.RunError):
+        model.simulate(model.build(tmp_path), tmp_path, parameters, np.zeros((20, 2)), "negative")
+
+
+def test_model_refuses_rates_of_another_shape(tmp_path):
+    values = caps()
+    parameters = write_parameters(tmp_path, named(values), phase_loads(values, calc.Strays()),
+                                  flat_tables(3000.0), "shape")
+    with pytest.raises(runfiles.RunError):
+        model.simulate(model.build(tmp_path), tmp_path, parameters, np.zeros((20, 2)), "shape",
+                       rates=np.zeros((19, 2)))
+
+
+def test_sine_rate_is_the_derivative_of_sine():
+    step_s = 1e-9
+    ahead = model.sine(1000.0, 0.3, 50)
+    # sine() at instants moved by a nanosecond, through its phase
+    times = (np.arange(50)[:, None] + np.array([0.5, 1.0])) / CLOCK
+    later = 0.3 * np.sin(2 * math.pi * 1000.0 * (times + step_s))
+    earlier = 0.3 * np.sin(2 * math.pi * 1000.0 * (times - step_s))
+    assert np.allclose(ahead, 0.3 * np.sin(2 * math.pi * 1000.0 * times))
+    assert np.allclose(model.sine_rate(1000.0, 0.3, 50), (later - earlier) / (2 * step_s), rtol=1e-6,
+                       atol=1e-6)
+
+
+def test_s2s_branches_leave_with_o2_moved_on_by_the_lead(tmp_path):
+    # With G and C taken out s1 takes no charge, so o1 stays at zero and the lead acts only through
+    # E, which leaves s2 when p2 falls with o2 moved on by its rate: linearly in the lead.
+    values = caps()
+    matrix = without(without(named(values), "in", "s1"), "o2", "s1")
+    loads = phase_loads(values, calc.Strays())
+    inputs, rates = ramp(2000.0, 40)
+    program = model.build(tmp_path)
+    parameters = write_lagged(tmp_path, matrix, loads, flat_tables(3000.0), (0.0, 0.0), "departure")
+    found = [model.simulate(program, tmp_path, parameters, inputs, f"departure{index}", rates=rates,
+                            sample_lead=lead)[0] for index, lead in enumerate((0.0, 50e-9, 100e-9))]
+    first, second = found[1] - found[0], found[2] - found[0]
+    assert np.max(np.abs(first)) > 1e-7
+    assert np.max(np.abs(second - 2 * first)) < 1e-6 * np.max(np.abs(first)) + 1e-13

@@ -127,8 +127,24 @@ in its transfer and its hold phase are measured by the capacitance bench's metho
 core in the same run, at a relative tolerance of 1e-5 in place of the bench's 1e-6, which moves no
 branch by more than 2e-6 of its value. Each node's load also carries the gate capacitance of its
 OTA input device at the sweep's operating point (117 fF at tt, 102 fF to 129 fF over the corners)
-and the top level's 10 fF of estimated wire. `python3 -m colnotch.model` (the model bench, `make
-model` at tt) runs all of these, writes the model's parameter file, and runs the model in Icarus:
+and the top level's 10 fF of estimated wire.
+
+Three effects of time inside a phase enter at its end. The input cap I feeds s2 all the time, so o2
+is still moving as a phase ends, at the rate that the input's rate sets through the charge matrix,
+and OTA2 needs an input voltage of lag times that rate to drive its load, with lag = C_load / gm.
+The lag bench (`colnotch/lagbench.py`) measures it in the filter itself with the sequencer and clock
+generator replaced by ideal phases and a ramp at the input: 137.1 ns at the end of p1 and 154.0 ns
+at the end of p2 at tt, 133 ns to 188 ns over the corners, within 0.1% of what a regression of the
+whole filter's own summing-node voltage on the input's rate gives. Every left plate's charge is
+frozen when p2 falls, 3.2 ns after the clock's rising edge, so the left plates take their terminals'
+level moved on by the rate over that time, and the benches that sample 50 ns before the edge give
+the model 53.2 ns. And s2's switched branches stay on s2 until p2 falls, so the charge that E takes
+on meanwhile from the moving o2 stays on s2. The model takes the input's rate at each phase end
+beside its level. On the filter with its OTAs replaced by ideal amplifiers of the same gain and
+ideal phases, the last of the three took the model's output error on two tones at 1.1 kHz and
+3.3 kHz from a gain error of 1.0e-4 to 1.7e-5 (scratch runs of 2026-12-25; design review, G9).
+`python3 -m colnotch.model` (the model bench, `make model` at tt) runs all of these, writes the
+model's parameter file, and runs the model in Icarus:
 
 - attenuation: coherent sines of 1.2 Vpp differential at 60.0 Hz (6400 cycles, three periods)
   and at 1 kHz (1280 cycles), each after 2500 cycles of settling, the gain at 60.0 Hz against
