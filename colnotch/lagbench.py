@@ -4,12 +4,15 @@ The input cap I feeds s2 all the time, so as a phase ends o2 still moves with th
 needs an input voltage to drive that rate into its load: lag = C_load / gm. The load is the
 filter's (B, the ADC's 2 pF, the CMFB, and in p2 the left plates of C and E), so we measure it
 there. The deck is the top level with the sequencer and clock generator taken out and the phases
-driven ideally, as the capacitance bench drives them. Hold opens after the first p1, the input
-ramps from the next cycle, and at the end of p1 and of p2 two cycles later
+driven ideally, as the capacitance bench drives them. Hold opens after the first p1, the input is
+still through the next cycle and ramps from the one after, and at the end of p1 and of p2, once
+still (base) and once ramping (measured),
 
-    lag = (vid2 - offset - v2 / gain(v2)) / (dv2/dt)
+    lag = [(vid2 - v2 / gain(v2))_measured - (vid2 - v2 / gain(v2))_base] / (dv2/dt)
 
-with vid2 = s2n - s2p, v2 = o2p - o2n, and the offset and gain from this corner's OTA sweep.
+with vid2 = s2n - s2p, v2 = o2p - o2n, and the gain from this corner's OTA sweep. The base takes the
+OTA's offset out: in a mismatch sample the sweep's OTA draws a mismatch of its own, so its offset
+is not this deck's.
 """
 
 import re
@@ -31,8 +34,9 @@ FILE = "lag.dat"
 ADC_LOAD_F = 2e-12
 # 20 kV/s moves the input by 0.3 V in the two cycles and OTA2's input by about 1.5 mV at tt
 RAMP_V_PER_S = 2e4
-RAMP_CYCLE = 1
-MEASURED_CYCLE = 2
+BASE_CYCLE = 1
+RAMP_CYCLE = 2
+MEASURED_CYCLE = 3
 # Rates by central differences over 20 ns either side of the sampling instant, under a time step
 # of at most 10 ns
 RATE_SPAN_S = 20e-9
@@ -70,10 +74,10 @@ def top_without_clocks(text=None):
     return "\n".join(body), ports
 
 
-def instants(timing=capbench.Timing()):
-    """(end of p1, end of p2) of the measured cycle, where the benches sample."""
-    return (timing.phase_end(MEASURED_CYCLE, "p1") - SAMPLE_LEAD_S,
-            timing.phase_end(MEASURED_CYCLE, "p2") - SAMPLE_LEAD_S)
+def instants(timing=capbench.Timing(), cycle=MEASURED_CYCLE):
+    """(end of p1, end of p2) of a cycle, where the benches sample."""
+    return (timing.phase_end(cycle, "p1") - SAMPLE_LEAD_S,
+            timing.phase_end(cycle, "p2") - SAMPLE_LEAD_S)
 
 
 def deck(header, netlist, vdd, timing=capbench.Timing()):
@@ -130,19 +134,24 @@ def deck(header, netlist, vdd, timing=capbench.Timing()):
     return "\n".join(lines)
 
 
+def dynamic(time, output, error, table, instant):
+    """(OTA2's input less what its gain needs for its output, o2's rate) at an instant."""
+    _, outputs, gains = table
+    at = np.array([instant - RATE_SPAN_S, instant, instant + RATE_SPAN_S])
+    v2 = runfiles.sample(time, output, at)
+    vid2 = runfiles.sample(time, error, at[1:2])[0]
+    return vid2 - v2[1] / np.interp(v2[1], outputs, gains), (v2[2] - v2[0]) / (2 * RATE_SPAN_S)
+
+
 def lags(time, output, error, table, timing=capbench.Timing()):
     """(lag at the end of p1, at the end of p2) in s, from v2 and vid2 against time."""
-    offset, outputs, gains = table
     found = []
-    for instant in instants(timing):
-        at = np.array([instant - RATE_SPAN_S, instant, instant + RATE_SPAN_S])
-        v2 = runfiles.sample(time, output, at)
-        vid2 = runfiles.sample(time, error, at[1:2])[0]
-        rate = (v2[2] - v2[0]) / (2 * RATE_SPAN_S)
-        if abs(rate) < 0.1 * RAMP_V_PER_S:
+    for base, instant in zip(instants(timing, BASE_CYCLE), instants(timing)):
+        still, still_rate = dynamic(time, output, error, table, base)
+        moving, rate = dynamic(time, output, error, table, instant)
+        if abs(rate - still_rate) < 0.1 * RAMP_V_PER_S:
             raise LagError(f"o2 moves at {rate:.4g} V/s at {instant:.4g} s, too slowly to read a lag")
-        static = offset + v2[1] / np.interp(v2[1], outputs, gains)
-        value = (vid2 - static) / rate
+        value = (moving - still) / (rate - still_rate)
         if not 0 < value < 1e-5:
             raise LagError(f"OTA2's lag of {value:.4g} s at {instant:.4g} s is not plausible")
         found.append(float(value))

@@ -49,6 +49,7 @@ class Record:
     released: int
     cycles: np.ndarray
     cpu_minutes: float
+    edges: tuple = ()
 
     def instants(self):
         return end_of_p2(self.cycles, self.period)
@@ -58,6 +59,9 @@ class Record:
         print(f"record_first_cycle = {self.cycles[0]}")
         print(f"transistor_cpu_min = {self.cpu_minutes:.2f}")
         print(f"cpu_min = {cpu_minutes():.2f}")
+        print(f"edge_groups = {len(self.edges)}")
+        print("* clock generator's edges, ns after each clock edge: "
+              + " ".join(f"{1e9 * centre:.2f}" for centre in self.edges))
 
     def modelled(self):
         """The real-number model's output over the record, on this run's own sampled input and its
@@ -74,14 +78,126 @@ class Record:
         return output[self.cycles], program, found
 
 
+# Clock edges
+# Left to itself, ngspice takes the clock generator's edges, which last 0.2 ns to 0.9 ns, in one
+# step of 4 ns to 10 ns, 40 ns to 60 ns after the clock's own edge, where no source sets a
+# breakpoint. Each edge's charge injection then varies from cycle to cycle, and at the slow corners
+# the sequencer's flip-flop has been solved into reset. So a short run first finds where the
+# phases switch, on a grid of breakpoints every 0.5 ns over the 130 ns after each clock edge, and
+# the long run sets breakpoints every 0.5 ns from 2 ns before to 2 ns after each group of edges.
+PHASE_NETS = ("p1", "p1_n", "p1d", "p1d_n", "p2", "p2_n", "p2d", "p2d_n")
+EDGE_CYCLES = 24
+EDGE_WINDOW_S = 130e-9
+GRID_S = 0.5e-9
+GROUP_S = 2e-9
+# The edges found in the last half of the short run may spread by this much from cycle to cycle
+EDGE_SPREAD_S = 0.2e-9
+EDGE_WAVES = "edges.dat"
+
+
+def breakpoints(offsets, period):
+    """Deck lines of a source that only sets breakpoints, at each offset after every clock edge.
+
+    Like the clock, it repeats from a quarter period, where nothing switches.
+    """
+    if max(offsets) >= period / 4:
+        raise ToneError("a breakpoint falls a quarter period or more after its clock edge")
+    edges = (0.0, period / 2, period)
+    times = sorted({0.0, period / 4, period * 5 / 4,
+                    *(edge + offset for edge in edges for offset in offsets)})
+    points = " ".join(f"{time:.9g} 0" for time in times)
+    return ["* breakpoints around the clock generator's edges, so that ngspice resolves them",
+            f"vbrk brk 0 pwl({points}) r={period / 4:.9g}", "rbrk brk 0 1k"]
+
+
+def grid():
+    return np.arange(GRID_S / 2, EDGE_WINDOW_S, GRID_S)
+
+
+def groups(offsets, width=GROUP_S):
+    """Centres of the groups of edge offsets that lie closer than width to each other."""
+    found = []
+    for offset in sorted(offsets):
+        if found and offset - found[-1][-1] < width:
+            found[-1].append(offset)
+        else:
+            found.append([offset])
+    return [float(np.mean(group)) for group in found]
+
+
+def around(centres, width=GROUP_S, step_s=GRID_S):
+    """Breakpoint offsets every step_s from width before to width after each centre."""
+    count = int(round(width / step_s))
+    return sorted({round(centre + k * step_s, 13) for centre in centres
+                   for k in range(-count, count + 1) if centre + k * step_s > 0})
+
+
+def edge_offsets(time, phases, period, vdd, cycles=EDGE_CYCLES):
+    """Where each phase crosses half the supply, after the clock edge before it, over the last
+    half of the short run; every crossing of one phase and direction must agree."""
+    start = (cycles // 2) * period
+    found = []
+    for name, values in zip(PHASE_NETS, phases):
+        high = np.asarray(values) > vdd / 2
+        for rising in (True, False):
+            index = np.nonzero((high[1:] & ~high[:-1]) if rising else (~high[1:] & high[:-1]))[0]
+            index = index[time[index] > start]
+            if len(index) == 0:
+                raise ToneError(f"{name} does not switch in the short run of the clock edges")
+            crossing = time[index] + (vdd / 2 - values[index]) * (time[index + 1] - time[index]) \
+                / (values[index + 1] - values[index])
+            offset = np.mod(crossing, period / 2)
+            if np.ptp(offset) > EDGE_SPREAD_S:
+                raise ToneError(f"{name} switches {1e9 * np.ptp(offset):.2f} ns apart from cycle "
+                                "to cycle in the short run, so its edges are not resolved")
+            if offset.max() > EDGE_WINDOW_S:
+                raise ToneError(f"{name} switches {1e9 * offset.max():.1f} ns after the clock, "
+                                "outside the grid of the short run")
+            found.append(float(offset.mean()))
+    return found
+
+
+def with_lines(deck, lines):
+    """The deck with lines put in before its .save line."""
+    text = deck.split("\n")
+    at = [index for index, line in enumerate(text) if line.lower().startswith(".save")]
+    if len(at) != 1:
+        raise ToneError("the deck holds no single .save line")
+    return "\n".join(text[:at[0]] + lines + text[at[0]:])
+
+
+def edge_deck(deck, offsets, period, cycles=EDGE_CYCLES):
+    """The short run: the same deck for a few cycles on the grid, writing the phases."""
+    text = with_lines(deck, breakpoints(offsets, period)).split("\n")
+    vectors = " ".join(f"v(xdut.{name})" for name in PHASE_NETS)
+    out = []
+    for line in text:
+        lower = line.lower()
+        if lower.startswith(".param cycles="):
+            line = f".param cycles={cycles}"
+        elif lower.startswith(".save"):
+            line = f".save {vectors}"
+        elif lower.startswith("wrdata"):
+            line = f"wrdata {EDGE_WAVES} {vectors}"
+        out.append(line)
+    return "\n".join(out)
+
+
 def run(source, waves, count=3):
-    """(folder, header, netlist, vdd, log, time, [output, input, hold]) of one run of a deck."""
+    """(folder, header, netlist, vdd, log, time, [output, input, hold], edge groups in s) of one
+    run of a deck, with breakpoints around the clock generator's edges found by a short run."""
     folder, header, netlist, vdd = runfiles.signoff_environment()
     header, netlist = header.resolve(), netlist.resolve()
     deck = step.deck(header, netlist, vdd, {}, source)
+    period = 1 / calc.CLOCK
+    runfiles.simulate(folder, "edges.sp", edge_deck(deck, grid(), period), "edges.log",
+                      (EDGE_WAVES,))
+    time, phases = runfiles.waveforms(folder / EDGE_WAVES, len(PHASE_NETS))
+    centres = groups(edge_offsets(time, phases, period, vdd))
+    deck = with_lines(deck, breakpoints(around(centres), period))
     log = runfiles.simulate(folder, source.name, deck, source.with_suffix(".log").name, (waves,))
     time, vectors = runfiles.waveforms(folder / waves, count)
-    return folder, header, netlist, vdd, log, time, vectors
+    return folder, header, netlist, vdd, log, time, vectors, centres
 
 
 def record(source, waves, settle, length):
@@ -89,7 +205,7 @@ def record(source, waves, settle, length):
 
     A hold after the first would restart the filter inside the record, so it fails the run.
     """
-    folder, header, netlist, vdd, log, time, (output, inputs, hold) = run(source, waves)
+    folder, header, netlist, vdd, log, time, (output, inputs, hold), centres = run(source, waves)
     cpu = cpu_minutes()
     period = runfiles.figures(log, ["period_s"])["period_s"]
     released = step.release_cycle(time, hold, period, vdd)
@@ -97,7 +213,8 @@ def record(source, waves, settle, length):
     if resets:
         raise ToneError(f"hold rose {resets} times after it opened")
     cycles = window(released, settle, length, period, time)
-    return Record(folder, header, netlist, vdd, period, time, output, inputs, released, cycles, cpu)
+    return Record(folder, header, netlist, vdd, period, time, output, inputs, released, cycles, cpu,
+                  tuple(centres))
 
 
 def holds_after(time, hold, vdd, released, period):

@@ -81,6 +81,9 @@ module colnotch_model #(
   real sampled[TERMINALS];
   // Output rates at the end of the last phase, in V/s
   real rate1, rate2;
+  // Each phase's b's (below), and its output rates per V/s of the input
+  real slope[2][4];
+  real rate_gain[2][2];
 
   // Parameter file
   integer file;
@@ -147,6 +150,7 @@ module colnotch_model #(
     if ($value$plusargs("sample_lead=%f", value)) sample_lead = value;
     $fclose(file);
     clear();
+    prepare();
   end
 
   // OTA: input voltage for a differential output v, vid = offset + v / gain(v), with the gain
@@ -181,10 +185,10 @@ module colnotch_model #(
   // Terminal voltage against vcm, or with rates set its rate, with the outputs (or their rates) at
   // first (o1p - o1n) and second (o2p - o2n)
   function automatic real terminal_value(input bit rates, input int t, input real first,
-                                         input real second);
+                                         input real second, input real input_rate);
     case (t)
-      INP: return rates ? rate / 2 : inp - vcm;
-      INN: return rates ? -rate / 2 : inn - vcm;
+      INP: return rates ? input_rate / 2 : inp - vcm;
+      INN: return rates ? -input_rate / 2 : inn - vcm;
       O1P: return first / 2;
       O1N: return -first / 2;
       O2P: return second / 2;
@@ -193,37 +197,37 @@ module colnotch_model #(
   endfunction
 
   function automatic real terminal(input int t, input real first, input real second);
-    return terminal_value(1'b0, t, first, second);
+    return terminal_value(1'b0, t, first, second, 0.0);
   endfunction
 
-  function automatic real terminal_rate(input int t, input real first, input real second);
-    return terminal_value(1'b1, t, first, second);
+  function automatic real terminal_rate(input int t, input real first, input real second,
+                                        input real input_rate);
+    return terminal_value(1'b1, t, first, second, input_rate);
   endfunction
 
   // Rate of a node's voltage for given output rates. With the switches still, the unswitched
   // branches move it, and so do s2's switched branches in p2, whose left plates follow their
   // terminals until p2 falls. s1's switched branches carry what their left plates sampled.
   function automatic real node_rate(input int s, input bit phase, input real first,
-                                    input real second);
+                                    input real second, input real input_rate);
     real charge;
     bit transfer, second_node;
     second_node = s == S2P || s == S2N;
     transfer = second_node ? phase == P2 : phase == P1;
     charge = 0.0;
     for (int t = 0; t < TERMINALS; t++) begin
-      charge += unswitched[t][s] * terminal_rate(t, first, second);
-      if (transfer && second_node) charge += switched[t][s] * terminal_rate(t, first, second);
+      charge += unswitched[t][s] * terminal_rate(t, first, second, input_rate);
+      if (transfer && second_node)
+        charge += switched[t][s] * terminal_rate(t, first, second, input_rate);
     end
     return charge / (transfer ? transfer_load[s] : hold_load[s]);
   endfunction
 
-  // The output rates that hold both OTAs' inputs still against the input's rate
+  // The output rates that hold both OTAs' inputs still against the input's rate, which are
+  // proportional to it
   task automatic output_rates(input bit phase);
-    real a1, b11, b12, a2, b21, b22, determinant;
-    differences(1'b1, phase, a1, b11, b12, a2, b21, b22);
-    determinant = b11 * b22 - b12 * b21;
-    rate1 = (b12 * a2 - b22 * a1) / determinant;
-    rate2 = (b21 * a1 - b11 * a2) / determinant;
+    rate1 = rate * rate_gain[phase][0];
+    rate2 = rate * rate_gain[phase][1];
   endtask
 
   // Node voltage at the end of a phase. Its unswitched part kept its charge from the last phase,
@@ -247,22 +251,44 @@ module colnotch_model #(
   // Each OTA's input, vid1 = s1n - s1p and vid2 = s2n - s2p, is affine in the outputs (v1, v2):
   // vid1 = a1 + b11 v1 + b12 v2 and vid2 = a2 + b21 v1 + b22 v2, for the node voltages or, with
   // rates set, for their rates against the outputs' rates.
-  task automatic differences(input bit rates, input bit phase, output real a1, output real b11,
-                             output real b12, output real a2, output real b21, output real b22);
+  // The b's are the same at every phase end, so prepare() works them out once, and the phase's end
+  // needs only the a's.
+  task automatic differences(input bit rates, input bit phase, input bit slopes,
+                             output real a1, output real b11, output real b12, output real a2,
+                             output real b21, output real b22);
     real start[NODES], by_first[NODES], by_second[NODES];
     for (int s = 0; s < NODES; s++) begin
-      start[s] = rates ? node_rate(s, phase, 0.0, 0.0) : node_voltage(s, phase, 0.0, 0.0);
-      by_first[s] = (rates ? node_rate(s, phase, 1.0, 0.0) : node_voltage(s, phase, 1.0, 0.0))
-                    - start[s];
-      by_second[s] = (rates ? node_rate(s, phase, 0.0, 1.0) : node_voltage(s, phase, 0.0, 1.0))
-                     - start[s];
+      start[s] = rates ? node_rate(s, phase, 0.0, 0.0, 1.0) : node_voltage(s, phase, 0.0, 0.0);
+      if (slopes) begin
+        by_first[s] = (rates ? node_rate(s, phase, 1.0, 0.0, 1.0)
+                             : node_voltage(s, phase, 1.0, 0.0)) - start[s];
+        by_second[s] = (rates ? node_rate(s, phase, 0.0, 1.0, 1.0)
+                              : node_voltage(s, phase, 0.0, 1.0)) - start[s];
+      end
     end
     a1 = start[S1N] - start[S1P];
-    b11 = by_first[S1N] - by_first[S1P];
-    b12 = by_second[S1N] - by_second[S1P];
     a2 = start[S2N] - start[S2P];
-    b21 = by_first[S2N] - by_first[S2P];
-    b22 = by_second[S2N] - by_second[S2P];
+    if (slopes) begin
+      b11 = by_first[S1N] - by_first[S1P];
+      b12 = by_second[S1N] - by_second[S1P];
+      b21 = by_first[S2N] - by_first[S2P];
+      b22 = by_second[S2N] - by_second[S2P];
+    end
+  endtask
+
+  task automatic prepare();
+    real a1, b11, b12, a2, b21, b22, determinant;
+    for (int phase = 0; phase < 2; phase++) begin
+      differences(1'b0, phase, 1'b1, a1, b11, b12, a2, b21, b22);
+      slope[phase][0] = b11;
+      slope[phase][1] = b12;
+      slope[phase][2] = b21;
+      slope[phase][3] = b22;
+      differences(1'b1, phase, 1'b1, a1, b11, b12, a2, b21, b22);
+      determinant = b11 * b22 - b12 * b21;
+      rate_gain[phase][0] = (b12 * a2 - b22 * a1) / determinant;
+      rate_gain[phase][1] = (b21 * a1 - b11 * a2) / determinant;
+    end
   endtask
 
   // Both OTAs at the end of a phase: every node voltage is affine in (v1, v2), and each OTA sets
@@ -270,7 +296,11 @@ module colnotch_model #(
   task automatic balance(input bit phase);
     real a1, b11, b12, a2, b21, b22;
     real r1, r2, j11, j22, slope1, slope2, determinant, change1, change2;
-    differences(1'b0, phase, a1, b11, b12, a2, b21, b22);
+    differences(1'b0, phase, 1'b0, a1, b11, b12, a2, b21, b22);
+    b11 = slope[phase][0];
+    b12 = slope[phase][1];
+    b21 = slope[phase][2];
+    b22 = slope[phase][3];
     output_rates(phase);
     for (int iteration = 0; iteration < 50; iteration++) begin
       r1 = a1 + b11 * v1 + b12 * v2 - input_voltage(0, v1);
@@ -291,12 +321,13 @@ module colnotch_model #(
           // left plates follow o1 and o2. The charge that they take on meanwhile is left on s2.
           if (phase == P2 && (s == S2P || s == S2N))
             for (int t = 0; t < TERMINALS; t++)
-              node[s] += sample_lead * switched[t][s] * terminal_rate(t, rate1, rate2)
+              node[s] += sample_lead * switched[t][s] * terminal_rate(t, rate1, rate2, rate)
                          / hold_load[s];
         end
         for (int t = 0; t < TERMINALS; t++) begin
           last[t] = terminal(t, v1, v2);
-          if (phase == P2) sampled[t] = last[t] + sample_lead * terminal_rate(t, rate1, rate2);
+          if (phase == P2)
+            sampled[t] = last[t] + sample_lead * terminal_rate(t, rate1, rate2, rate);
         end
         return;
       end

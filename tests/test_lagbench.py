@@ -29,7 +29,7 @@ def test_deck_drives_phases_hold_ramp_and_adc_load():
         assert any(line.split()[:2] == [f"V{name}", name] for line in text.splitlines())
     assert "Cadcp outp 0 2e-12" in text and "Cadcn outn 0 2e-12" in text
     assert "wrdata lag.dat v(outn)-v(outp) v(xf.s2n)-v(xf.s2p)" in text
-    # the ramp rises from the start of cycle 1 at the set rate, split over the two inputs
+    # the ramp rises from the start of its cycle at the set rate, split over the two inputs
     line = next(line for line in text.splitlines() if line.startswith("Vinp"))
     points = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
     (t0, v0), (t1, v1), (t2, v2) = zip(points[0::2], points[1::2])
@@ -38,15 +38,21 @@ def test_deck_drives_phases_hold_ramp_and_adc_load():
     assert v0 == v1 == pytest.approx(0.9)
 
 
-def synthetic(lag_p1, lag_p2, gain=4000.0, offset=2e-4, rate=-1e4):
-    """v2 and vid2 of an OTA that needs lag times its output's rate at each phase end."""
-    time = np.linspace(0, 4 * TIMING.period, 40001)
-    output = 0.01 + rate * time
+def synthetic(lag_p1, lag_p2, gain=4000.0, offset=2e-4, rate=-1e4, table_offset=-3e-3):
+    """v2 and vid2 of an OTA with an offset that needs lag times its output's rate at each phase
+    end; o2 is still until the ramp's cycle and ramps after it. The sweep's table has an offset
+    of its own, as in a mismatch sample."""
+    time = np.linspace(0, 5 * TIMING.period, 50001)
+    start = TIMING.phase_start(lagbench.RAMP_CYCLE, "p1")
+    output = 0.01 + rate * np.clip(time - start, 0, None)
+    moving = np.gradient(output, time)
     ends = lagbench.instants(TIMING)
-    lag = np.where(np.abs(time - ends[0]) < np.abs(time - ends[1]), lag_p1, lag_p2)
-    error = offset + output / gain + lag * rate
+    halves = np.mod(time, TIMING.period) < TIMING.period / 2
+    lag = np.where(halves, lag_p1, lag_p2)
+    error = offset + output / gain + lag * moving
     outputs = np.linspace(-0.8, 0.8, 81)
-    return time, output, error, (offset, outputs, np.full(81, gain))
+    assert ends[0] > start
+    return time, output, error, (table_offset, outputs, np.full(81, gain))
 
 
 def test_lags_reads_a_known_lag_at_each_phase_end():

@@ -147,3 +147,76 @@ def test_a_transient_fit_far_from_the_filters_poles_fails():
     inputs, outputs = two_tones(times, 2e-4j, pole=tones.start_pole(400.0, 3.0), transient=0.02)
     with pytest.raises(tones.ToneError, match="not the filter's"):
         notch.short_residual(times, inputs, outputs)
+
+
+# Breakpoints at the clock generator's edges
+
+PERIOD = 1 / calc.CLOCK
+
+
+def square_phases(offsets_ns, cycles=tones.EDGE_CYCLES, jitter_ns=0.0, vdd=1.8):
+    """Eight phases that rise and fall at given offsets after the clock's edges, with 0.2 ns
+    ramps resolved on a fine time axis around each edge."""
+    rng = np.random.default_rng(1)
+    edges = []
+    for cycle in range(cycles):
+        for index, (rise, fall) in enumerate(offsets_ns):
+            edges.append((index, cycle * PERIOD + rise * 1e-9 + jitter_ns * 1e-9 * rng.random(), 1))
+            edges.append((index, cycle * PERIOD + PERIOD / 2 + fall * 1e-9, 0))
+    times = np.unique(np.concatenate([np.linspace(0, cycles * PERIOD, 20001)]
+                                     + [e[1] + np.linspace(-0.2e-9, 0.2e-9, 9) for e in edges]))
+    phases = []
+    for index in range(len(offsets_ns)):
+        level = np.zeros_like(times)
+        for _, when, up in sorted((e for e in edges if e[0] == index), key=lambda e: e[1]):
+            ramp = np.clip((times - when) / 0.2e-9 + 0.5, 0, 1)
+            level = np.where(times >= when - 0.1e-9, ramp * vdd if up else (1 - ramp) * vdd, level)
+        phases.append(level)
+    return times, phases
+
+
+OFFSETS_NS = [(44.3, 3.6), (3.5, 44.2), (44.7, 19.1), (19.0, 44.3),
+              (44.4, 3.7), (3.4, 44.1), (44.8, 19.2), (18.8, 44.5)]
+
+
+def test_edge_offsets_and_groups_find_where_the_phases_switch():
+    times, phases = square_phases(OFFSETS_NS)
+    found = tones.edge_offsets(times, phases, PERIOD, 1.8)
+    expected = sorted(offset * 1e-9 for pair in OFFSETS_NS for offset in pair)
+    assert sorted(found) == pytest.approx(expected, abs=0.02e-9)
+    centres = tones.groups(found)
+    assert [round(1e9 * centre) for centre in centres] == [4, 19, 44]
+
+
+def test_edge_offsets_refuse_edges_that_wander():
+    times, phases = square_phases(OFFSETS_NS, jitter_ns=2.0)
+    with pytest.raises(runfiles.RunError):
+        tones.edge_offsets(times, phases, PERIOD, 1.8)
+
+
+def test_breakpoints_around_each_group_of_edges_in_both_halves():
+    offsets = tones.around([3.6e-9, 44.4e-9])
+    assert len(offsets) == 18 and min(offsets) == pytest.approx(1.6e-9)
+    lines = tones.breakpoints(offsets, PERIOD)
+    points = [float(word) for word in lines[1].split("pwl(")[1].split(")")[0].split()[0::2]]
+    assert points[0] == 0 and points[-1] == pytest.approx(1.25 * PERIOD)
+    # the part that repeats, from a quarter period on, holds both clock edges' groups once
+    repeated = [point for point in points if PERIOD / 4 < point < 1.25 * PERIOD]
+    for edge in (PERIOD / 2, PERIOD):
+        for offset in offsets:
+            assert sum(abs(point - edge - offset) < 1e-15 for point in repeated) == 1
+    assert float(lines[1].split("r=")[1]) == pytest.approx(PERIOD / 4)
+    with pytest.raises(runfiles.RunError):
+        tones.breakpoints([PERIOD / 3], PERIOD)
+
+
+def test_edge_deck_runs_the_same_deck_short_and_writes_the_phases():
+    deck = "\n".join(["title", ".param cycles=2412", ".save v(outp) v(outn)", ".tran 2n 1m 0 200n",
+                      ".control", "run", "wrdata notch.dat v(outp)-v(outn)", ".endc", ".end"])
+    short = tones.edge_deck(deck, tones.grid(), PERIOD)
+    assert f".param cycles={tones.EDGE_CYCLES}" in short
+    assert ".save v(xdut.p1) v(xdut.p1_n)" in short and "wrdata edges.dat v(xdut.p1)" in short
+    assert short.index("vbrk") < short.index(".save")
+    assert "notch.dat" not in short
+    with pytest.raises(runfiles.RunError):
+        tones.with_lines("title\n.end", ["x"])

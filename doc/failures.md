@@ -300,3 +300,23 @@ the same decks outside signoff did not read it, and the OTA sweep at ff_hot gave
 there against 3855 under signoff, 0.26 dB apart. Fix: figures in the datasheet come from
 `signoff sim` runs only. The scratch runs named in the design review compare variants run alike,
 and say so.
+
+## Model blind to time inside a phase
+
+On the transistors' own input the model missed the whole filter by 387 uV rms on two tones at
+1.1 kHz and 3.3 kHz (0.55 V differential peak, tt), and at 60 Hz its notch residual held 7e-5 to
+9e-5 less in phase and 2e-5 to 3e-5 more in quadrature than the transistors' at every corner (the
+records of `make notch` at 380cc32). Cause, found by regressions of the whole filter's own
+summing-node voltages (scratch runs of 170 cycles at each corner, 2026-12-25 from 15:31 UTC):
+s2 sat off the DC gain curve by 7.6e-8 s times the input's rate at tt, to 0.08 uV rms, because the
+input cap I feeds s2 all the time, o2 is still moving as a phase ends, and OTA2 needs an input
+voltage of lag times o2's rate to drive its load. The model took every phase as settled. Two
+smaller effects of the same kind: every left plate's charge is frozen when p2 falls, 53 ns after
+the benches sample, and s2's switched branches stay on s2 until then while o2 moves. Fix: the model
+takes the input's rate beside its level, OTA2's lag at the end of p1 and of p2 from the lag bench
+(137.1 ns and 154.0 ns at tt, within 0.1% of the regressions at all four corners), the left plates'
+sample moved on by the rate over the lead, and the charge that E takes on during the lead left on
+s2. The kHz error fell to 25 uV rms with the lag alone. On the filter with ideal amplifiers for
+OTAs and ideal phases, the departure of s2's branches took the model's output error from a gain
+error of 1.0e-4 to 1.7e-5 (scratch runs, 17:00 UTC). The notch's quadrature now agrees within 1e-5
+at every corner. What stays is given in the design review, G9.
