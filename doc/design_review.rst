@@ -288,18 +288,33 @@ specification would fail, and *margin* where only margin is lost.
      - The drawn notch was 0.4 dB to 2.4 dB shallower than the model, with more of its residual in
        phase with the input.
      - margin
-     - ``make notch`` runs 60.0 Hz and 1 kHz together on the extracted core and fits both tones
-       and the poles' transient to 2000 cycles, which in the model reads its own long-run figure
-       within 0.003 dB. On the extracted core the numerical charge kicks leave 1.8 uV to 2.1 uV
-       of wander, over the bench's 2% check, so the bench refuses the records. Read with the check
-       relaxed, tt gives 73.84 dB to 74.09 dB against the model's 73.89 and ff_hot 72.12 dB to
-       72.15 dB against 73.07, 0.9 dB short. At both corners, and on the core with every coupling
-       moved to ground at ff_hot (scratch run), the transistors hold 6e-5 to 9e-5 more in phase and
-       2e-5 to 4e-5 less in quadrature than the model, as kz 0.1% higher would. The real clock
-       timing and vcmi move kz by 0.012% at most, so the cause is not found, and ss_cold and
-       ss_hot had not finished. It stands in the pending list.
-     - ``make notch`` (run N of the datasheet); tone tests of the fit, its refusal of a
-       wandering record and of a pole far from the filter's.
+     - Three effects of time inside a phase were missing from the model, shown by regressions of
+       the whole filter's own summing-node voltages on the input's rate (scratch runs at every
+       corner) and now in it: OTA2's lag behind the continuous input branch I (133 ns to 188 ns,
+       measured by the lag bench in the filter with ideal phases), the left plates' sample as p2
+       falls, 53.2 ns after the benches sample, and s2's branches leaving with o2 moved on. They
+       took the model's error on a two-tone kHz record from 387 uV to 25 uV rms, and on the notch
+       records of ``make notch`` the quadrature of the residual now agrees within 1.1e-5 at every
+       corner. The transistors still hold 2.2e-5 to 4.3e-5 more in phase, the model stays 0.9 dB
+       to 1.0 dB optimistic on the extracted core, and on the schematic core it agrees within
+       0.2 dB at tt and ss_hot and is 1.0 dB to 1.1 dB optimistic at ss_cold and ff_hot. Part of
+       the in-phase excess is the switches' charge injection with the clock generator's own edges,
+       which raise kz by 0.03% to 0.04% at tt and the slow corners over the capacitance bench's
+       3 ns pulses; with those charges the gap is 0.7 dB to 0.9 dB, and the model keeps the pulses
+       at a fifth of the CPU (``make capacitance-clkgen``). Those records were taken while ngspice
+       stepped over the clock generator's edges, which also made the records wander and reset the
+       sequencer at ss_cold, and the benches now set breakpoints around the edges.
+       With the edges resolved (run R), the extracted core at ss_cold reads 76.6 dB over a
+       1200-cycle record, 2.6 dB deeper than the same window of run N, and the model on its input
+       is 1.7 dB pessimistic, so the transistor figures themselves move by more than the gap, and
+       full-length resolved runs at every corner are needed to read the model to 0.5 dB; those
+       at tt, ss_hot and ff_hot had not finished.
+       The 0.5 dB aim is not met, and the row stands in the pending list.
+     - ``make notch`` (run N of the datasheet), ``make notch-schematic`` (run S2), the model on
+       their inputs (M2); model tests of the lag as an offset of lag times o2's rate on a ramp, of
+       the left plates' lead as a moved input, of s2's branches leaving linearly in the lead, and
+       of rates of another shape; lag bench tests of its deck and of its reading against a still
+       base; tone tests of the clock edges' groups and breakpoints.
 
 Suspect runs for G8
 -------------------

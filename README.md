@@ -78,8 +78,9 @@ wiring.
 ## Results
 
 Every figure below is from the `signoff run signoff/colnotch.toml` of the last CI run, `.ci/run` on
-a clean clone with an empty HOME, started 2026-12-25 08:34 UTC at 405f692 (run C, SIGNOFF PASS),
-unless its row names another run. Run A is the clean-clone CI run of 2026-12-24 22:19 UTC at
+a clean clone with an empty HOME, started 2026-12-25 17:59 UTC at 7f39fa6 (run D, SIGNOFF PASS),
+unless its row names another run. Run D is the first with the model's lag and sampling instants;
+every figure that is not the model's is the same as in run C (started 08:34 UTC at 405f692). Run A is the clean-clone CI run of 2026-12-24 22:19 UTC at
 237e6cc, before the model took the whole charge matrix, and run B the one of 2026-12-25 07:35 UTC
 at e032b76, with KLU in every deck. Filter
 benches simulate the core drawn and extracted (capacitance only) and the other blocks as
@@ -89,8 +90,8 @@ datasheet, `doc/datasheet.md`, gives every row with its limit and source.
 
 | Figure | Limit of the specification | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| attenuation at 60.0 Hz against 1 kHz (dB), nominal | 46 | 73.89 | 74.88 | 74.64 | 73.07 | model |
-| attenuation at 60.0 Hz, worst of 8 mismatch samples (dB) | 46 | 72.53 | 74.27 | 74.04 | 72.66 | model |
+| attenuation at 60.0 Hz against 1 kHz (dB), nominal | 46 | 73.98 | 74.22 | 73.82 | 72.53 | model |
+| attenuation at 60.0 Hz, worst of 8 mismatch samples (dB) | 46 | 73.24 | 73.19 | 72.74 | 71.88 | model |
 | OTA gain over the gain that 46 dB of notch needs (dB) | | 28.29 | 28.95 | 28.74 | 27.11 | model's sweeps and calculator |
 | pole Q against infinite gain (%) | 0.1 | 0.0467 | 0.0416 | 0.0426 | 0.0561 | model |
 | THD at 1 kHz, 1.2 Vpp differential (dBc) | -60 | -125.3 | -124.4 | -114.1 | -126.3 | model |
@@ -295,16 +296,24 @@ but eight long simulations of those benches ran beside it for all of its 40 min 
 153.8 min of CPU (152 min 52.3 s user, 56.3 s system). That figure is not comparable with the idle
 runs above. The last clean-clone run, at 7c54218 with nothing else running (started 2026-12-25
 14:40 UTC), passed the same way with 332 tests in 20 min 16 s and 140.3 min of CPU (139 min 23.9 s
-user, 52.1 s system), as before these benches.
+user, 52.1 s system), as before these benches. Run D, at 7f39fa6 with the model's lag bench and
+sampling instants (started 17:59 UTC), passed the same way with 354 tests in 27 min 34 s and
+138.3 min of CPU (137 min 23.2 s user, 52.9 s system), with four long notch runs beside it for all
+of its time, so its CPU figure is on the high side. The model's lag bench adds about 4 s of CPU to
+each model run, and working out each phase's slopes once saves about 13 s of its Icarus run.
 
-The THD and notch benches stay out of CI. One corner of either takes about an hour of CPU on the
+The THD and notch benches stay out of CI. One corner of either took about an hour of CPU on the
 extracted core (`transistor_cpu_min` and `cpu_min` in each run's output, listed in the datasheet),
-which CI could not carry.
+which CI could not carry. Since 7f39fa6 each first runs 24 cycles to find the clock generator's
+edges (about 7 CPU minutes at tt) and then takes 1.2 to 1.35 times as long with breakpoints around
+them (Design failures, "Long runs stepped over the clock generator's edges").
 
 Each bench's CPU below is the children's user and system time of one `signoff sim
 signoff/colnotch.toml BENCH -j N` over all of that bench's corners and samples (for the core,
 `signoff run signoff/core.toml -j 2`), run on 2026-12-25 with the benches as run C runs them and
-with up to seven other simulations beside it, so these figures are on the high side. The step,
+with up to seven other simulations beside it, so these figures are on the high side. The model's
+row is four runs at tt (nominal and three samples, at 7f39fa6, with four other simulations beside
+them) scaled to its 36. The step,
 enable and sequence runs of 08:53 ran side by side, eight simulations at a time. The same three
 benches with KLU (06:30, 06:36 and 06:12, with up to five other simulations beside them) took
 17.4, 19.6 and 22.3 min, so the sparse solver costs them 1.5 to 1.8 times their CPU under load,
@@ -315,14 +324,14 @@ and the whole run about 25 CPU minutes on an idle machine (runs B and C).
 | step (transistors' step, OTA sweeps, capacitance runs, model) | 4 | 6.9 | 27.5 | 08:53, 3 |
 | enable | 4 | 8.9 | 35.6 | 08:53, 3 |
 | sequence | 8 | 4.1 | 32.6 | 08:53, 2 |
-| model | 36 | 0.57 | 20.4 | 06:45, 4 |
+| model | 36 | 0.60 | 21.5 | 18:32, 2 |
 | clkgen | 4 | 0.36 | 1.4 | 05:55, 2 |
 | flow | 1 | 1.1 | 1.1 | 05:56, 2 |
 | loop | 4 | 0.06 | 0.25 | 05:55, 2 |
 | noise | 4 | 0.04 | 0.14 | 05:55, 2 |
 | logic | 1 | 0.03 | 0.03 | 05:56, 2 |
 | core configuration (DRC, LVS, extraction, 24 capacitance runs, its fault) | | | 6.3 | 06:05, 2 |
-| sum | | | 125.3 | |
+| sum | | | 126.4 | |
 
 The table leaves out the colnotch configuration's three fault runs (the loop bench and the model
 at every corner, and the logic bench), its extraction of the core, the build and pytest, which run
@@ -350,6 +359,7 @@ means that every miss is on the pending list.
     make clkgen     # the clock generator's bench at every corner
     make model      # the real-number model at tt: OTA sweeps, the core's capacitances, its figures
     make crossterms # the core's largest cross terms at tt and what each does to the model's notch
+    make capacitance-clkgen   # the core's charges with ideal phases and with the clock generator's
     make plots      # redraws doc/response.png and doc/step.png from the last signoff run's folders
     make flow       # the sequencer through the stock OpenROAD flow, with its violations and slack
     make crossings  # every block's bench at the crossings of the ranges, once outside CI

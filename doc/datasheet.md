@@ -68,8 +68,8 @@ loads. The runs are listed below the table.
 
 | Row | Limit | Typical | Worst | Source | Run |
 |---|---|---|---|---|---|
-| Attenuation at 60.0 Hz against 1 kHz (dB) | at least 46 | 73.89 | 72.53 (tt, sample 8) | model, every corner and 8 mismatch samples | A |
-| Attenuation at 60.0 Hz, stretch (dB) | at least 60 | 73.89 | 72.53 | model | A |
+| Attenuation at 60.0 Hz against 1 kHz (dB) | at least 46 | 73.98 | 71.88 (ff_hot, sample 5) | model, every corner and 8 mismatch samples | D |
+| Attenuation at 60.0 Hz, stretch (dB) | at least 60 | 73.98 | 72.53 (ff_hot) | model | D |
 | Pole Q against infinite gain (%) | at most 0.1 | 0.047 | 0.056 (ff_hot) | model | A |
 | THD at 1 kHz, 1.2 Vpp differential in (dBc) | at most -60 | -125.3 | -114.1 (ss_hot) | model | A |
 | THD at 1 kHz, stretch (dBc) | at most -70 | -125.3 | -114.1 | model | A |
@@ -105,6 +105,11 @@ switched capacitor, because ngspice has no periodic noise analysis. The noise at
   started 2026-12-25 08:34 UTC at 405f692 (run C of the README). The sequence rows there are judged
   in two windows of 250 cycles each, late in the run.
 - B: `signoff run signoff/core.toml -j 3`, started 2026-12-24 06:50 UTC.
+- D: the same as A, started 2026-12-25 17:59 UTC at 7f39fa6 (run D of the README), the first with
+  the model's lag and sampling instants (Design failures, "Model blind to time inside a phase").
+  Every row that is not the model's reads the same as in A; the model's attenuation moved from
+  73.89, 74.88, 74.64 and 73.07 dB (tt, ss_cold, ss_hot, ff_hot, run A) to 73.98, 74.22, 73.82
+  and 72.53 dB, and its Q and THD by no more than their last digit.
 
 ## Response
 
@@ -173,7 +178,9 @@ and ff_hot the extracted core's output wanders by 1.2 uV and 0.65 uV rms from nu
 (Design failures, "Charge kicks in the extracted core at ff_hot"), and the even harmonics there
 (-113.5 dBc second at ff_hot) carry that wander, so these two figures are bounds, not readings. In
 run T1 at ss_hot the sequencer reset itself at cycle 1319 (hold rose again 100 ns after a rising
-clock edge, within one 9 ns step), which stands in the pending list.
+clock edge, within one 9 ns step), which stands in the pending list. These THD runs stepped over
+the clock generator's edges; since 7f39fa6 the THD bench sets breakpoints around them, as the notch
+bench does, and it has not been run again.
 
 - T2: `make thd` in a clean clone at dfb3f91, started 2026-12-25 13:24 UTC, 52.5 to 54.5 min of
   ngspice CPU a corner.
@@ -187,32 +194,57 @@ The notch bench drives 60.0 Hz at 0.45 V and 1 kHz at 0.15 V differential peak t
 both tones, a constant and the poles' transient to 2000 cycles from 400 cycles after hold opens.
 The output at 60.0 Hz is divided by the input there and by the gain at 1 kHz, and the quotient is
 split into the part in phase with the input and the part in quadrature. In the model, this short
-record gives its own figure from three whole periods of 60 Hz after 2200 cycles within 0.003 dB at
-every corner (a scratch check of the model at each corner's parameters of run A).
+record gives its own figure from three whole periods of 60 Hz after 2200 cycles within 0.005 dB at
+every corner (`short_method_error_db`). The model runs on the transistors' sampled input and its
+rate, with its left plates sampling 53.2 ns after the benches sample (Design failures, "Model
+blind to time inside a phase").
 
 | Attenuation at 60.0 Hz against 1 kHz (dB) | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|
-| model, the specification's row | 73.89 | 74.88 | 74.64 | 73.07 | A |
-| transistors, extracted core, read with the wander check relaxed | 73.84 to 74.09 | not finished | not finished | 72.12 to 72.15 | N |
-| part in phase, transistors (model) | 1.16e-4 (2.4e-5) | | | 1.74e-4 (9.8e-5) | N (M) |
-| part in quadrature, transistors (model) | 1.67e-4 (2.00e-4) | | | 1.76e-4 (1.99e-4) | N (M) |
+| model, the specification's row | 73.98 | 74.22 | 73.82 | 72.53 | D |
+| transistors, schematic core | 75.64 | 75.34 | 75.75 (wander 0.83 uV) | 73.28 (wander 1.87 uV) | S2 |
+| model on the same input, schematic core | 75.65 | 76.31 | 75.91 | 74.36 | S2, M2 |
+| transistors, extracted core, edges stepped over | 73.84 | 73.87 (1340 cycles) | 73.47 | 72.15 (wander 1.81 uV) | N |
+| model on the same input, extracted core | 74.77 | 74.88 | 74.44 | 73.07 | N, M2 |
+| the same, charges with the clock generator's edges | 74.66 | 74.58 | 74.14 | 73.07 | N, M2 |
+| transistors, extracted core, edges resolved, 1200 cycles | not finished | 76.59 (wander 1.01 uV) | not finished | not finished | R |
+| model on the same input, extracted core, 1200 cycles | | 74.87 | | | R, M2 |
+| transistors, edges stepped over, the same 1200 cycles | 77.63 (wander) | 74.01 | 73.41 | | N, M2 |
 
-The bench refused both finished records, because the extracted core's output wandered by 2.1 uV
-(tt) and 1.8 uV (ff_hot) rms, 4.7% and 3.3% of the notch tone, over its 2% check, even at the
-lower charge tolerance. Read offline from the same records with the check relaxed and the window
-moved by up to 200 cycles, the figures stay within the ranges above. The model's attenuation
-agrees at tt and is 0.9 dB optimistic at ff_hot. At both corners the transistors' residual has
-8e-5 to 9e-5 more in phase and 2e-5 to 3e-5 less in quadrature than the model's, which in the model
-is what kz about 0.1% higher and an OTA gain a few percent higher would do. The clock generator's
-real timing at ff_hot and a vcmi of 0.4 V move kz in the capacitance bench by -0.012% and +0.002%
-(scratch runs), so neither is the cause, and the cause is not found. The runs at ss_cold and
-ss_hot had not finished when this was written. The schematic core's notch was not run.
+The transistors' records of runs S2 and N were taken while ngspice stepped over the clock
+generator's edges (Design failures, "Long runs stepped over the clock generator's edges"). Their
+outputs wander by up to 2.1 uV rms on the extracted core and 1.9 uV on the schematic core, and
+the bench refused the records whose wander exceeds 2% of the notch tone; they are read here with
+that check relaxed. The ss_cold record of run N ends at cycle 1750, where the sequencer reset
+itself, so it is read over 1340 cycles. On the extracted core the model is 0.9 dB to 1.0 dB
+optimistic at every corner. The part of the residual in quadrature agrees within 1.1e-5 of the
+input, and the transistors hold 2.2e-5 to 4.3e-5 more in phase, which in the model is what kz
+about 0.03% to 0.05% higher gives. With the clock generator driving the core's switches in the
+capacitance bench, kz comes out 0.040%, 0.031% and 0.029% higher at tt, ss_cold and ss_hot and
+0.012% lower at ff_hot than with the bench's 3 ns pulses (`make capacitance-clkgen`, scratch runs of
+the same at 16:05 UTC), and the gap narrows to 0.7 dB to 0.9 dB. The model keeps the pulses, at a
+fifth of the CPU. On the schematic core the model agrees within 0.2 dB at tt and ss_hot and is
+1.0 dB optimistic at ss_cold and 1.1 dB at ff_hot, where the record wanders most.
+With ngspice made to resolve the clock generator's edges (run R), the extracted core at ss_cold
+reads 76.59 dB over a record of 1200 cycles from 400 after hold opens, 2.6 dB deeper than the same
+window of run N, with 3.6e-5 less both in phase and in quadrature, and the model on its
+input is now 1.7 dB pessimistic. So the edges that ngspice stepped over moved the transistors'
+notch by more than the whole gap between them and the model, and the comparison cannot yet be read
+to 0.5 dB. That record wanders by 1.0 uV rms, 3% of its notch tone and over the bench's check,
+where the same window of run N wandered by 0.29 uV, so the edges are not the only source of it.
+The runs of R at tt, ss_hot and ff_hot had not finished when this was written.
 
-- N: `make notch` at 380cc32, started 2026-12-25 12:28 UTC, about 95 min of ngspice CPU a corner
-  at tt and ff_hot, from the processes' CPU time.
-- M: the model's own record of three whole periods of 60 Hz, run on the parameters that `signoff
-  sim signoff/colnotch.toml model` wrote on 2026-12-25 at 06:45 UTC, which give run A's
-  attenuation within 0.01 dB.
+- N: `make notch` at 380cc32, started 2026-12-25 12:28 UTC, about 95 min of ngspice CPU a corner.
+  The runs at ss_cold and ss_hot finished their transients and were stopped in the model's part.
+- S2: `make notch-schematic` in a clean clone at e5a6cd2, started 2026-12-25 15:48 UTC, 79 to 86
+  min of ngspice CPU a corner at tt and ss_cold. The bench printed the model of that commit.
+- M2: the model at 7f39fa6 on each record's own sampled input and rate, with each corner's
+  parameters worked out again from the run's header and netlist, once with the capacitance bench's
+  pulses and once with the clock generator (scratch script, 2026-12-25 18:40 UTC).
+- R: the notch deck with breakpoints every 0.5 ns from 2 ns before to 2 ns after each group of
+  the clock generator's edges. At ss_cold through the benches' own `tones.run` of 7f39fa6 (the short
+  run for the edges, then the deck cut to 1612 cycles), started 2026-12-25 17:58 UTC, 94.8 min of
+  CPU; it found the groups 4.65 ns, 43.4 ns and 109.5 ns after each clock edge. Scratch runs.
 
 ## Notch depth and OTA gain
 

@@ -318,5 +318,52 @@ takes the input's rate beside its level, OTA2's lag at the end of p1 and of p2 f
 sample moved on by the rate over the lead, and the charge that E takes on during the lead left on
 s2. The kHz error fell to 25 uV rms with the lag alone. On the filter with ideal amplifiers for
 OTAs and ideal phases, the departure of s2's branches took the model's output error from a gain
-error of 1.0e-4 to 1.7e-5 (scratch runs, 17:00 UTC). The notch's quadrature now agrees within 1e-5
-at every corner. What stays is given in the design review, G9.
+error of 1.0e-4 to 1.7e-5 (scratch runs, 17:00 UTC). On the records of `make notch` the
+quadrature of the residual then agrees within 1.1e-5 at every corner. The specification's
+attenuation row, on the model's own sines, moved from 73.89, 74.88, 74.64 and 73.07 dB at tt,
+ss_cold, ss_hot and ff_hot (run C of the README) to 73.98, 74.22, 73.82 and 72.53 dB (run D), and
+its worst mismatch sample from 72.53 dB to 71.88 dB; Q, THD and the step's agreement kept their
+figures. What stays is given in the design review, G9.
+
+## Lag bench read the sweep's offset in mismatch samples
+
+The first lag bench took OTA2's input less its offset and gain from the OTA sweep as the dynamic
+part. In the clean-clone CI run at 7e49452 (started 2026-12-25 17:24 UTC) 10 of the model bench's
+32 mismatch runs stopped on a lag of -2.4 ns and the like. Cause: each ngspice run draws its own
+mismatch, so the sweep's OTA has another offset than the lag deck's, and 1 mV of offset over
+o2's 10 kV/s reads as 100 ns. Fix: the deck holds the input still for a cycle after hold opens and
+ramps it from the next, and the lag is the change of OTA2's input less its gain term between the
+still and the ramping phase end, over the change of o2's rate. At nominal tt the lag is the same to
+0.01 ns, and three mismatch samples at tt give 133.8 ns to 140.3 ns at the end of p1
+(`signoff sim signoff/colnotch.toml model --corner tt --samples 3`, 17:55 UTC).
+
+## Long runs stepped over the clock generator's edges
+
+The phases switch in 0.2 ns to 0.9 ns, 3.8 ns, 24 ns and 58 ns after each clock edge at tt, where no
+source sets a breakpoint, and in the long runs ngspice took each of the later two groups in one
+step of 4 ns to 10 ns, with no time point between 10% and 90% of the swing. The edges then fell up
+to 3 ns apart from cycle to cycle, and the charge that the switches inject with them varied with
+it. In a scratch deck the output moved 1.7 uV in 24 cycles away from the same deck with a
+breakpoint every 0.5 ns over the 130 ns after each clock edge. In the notch run at ss_cold (`make
+notch`, 380cc32), where the groups fall 4.7 ns, 43 ns and 110 ns after the clock edge, hold rose
+again at cycle 1757 inside one step of 10.5 ns that ended 13 ns before the last group, after steps
+of 13 ns in the cycle before had left hold ringing by 0.02 V from step to step, the trapezoidal
+rule's ringing. Fix: the notch and THD benches first run 24 cycles of the same deck on that grid,
+find where each phase crosses half the supply, and set breakpoints every 0.5 ns from 2 ns before
+to 2 ns after each group of edges in the long run. In the scratch deck that resolved every edge's
+swing from 10% to 90% (0.2 ns to 0.9 ns), left the output within 0.06 uV of the grid's, and cost
+1.2 to 1.35 times the plain run's CPU, against 4 times for the grid (scratch runs of 2026-12-25,
+16:45 to 17:05 UTC). The clock generator's inner stages switch before its outputs and still fall
+between breakpoints. Through the benches' own code at ss_cold, 1612 cycles with the edges resolved
+read the notch 2.6 dB deeper than the same window of the stepped run (run R of the datasheet), so
+the stepped runs' notch figures are not good to the 0.5 dB that the design review asks of the
+model.
+
+## Scratch decks at another corner's supply
+
+The scratch decks of the clock-edge runs above were cut from a deck of the ff_hot folder, whose last
+line sets the supply to 1.98 V after the header's, so the runs named tt, ss_hot and ss_cold ran at
+1.98 V. They found the phases' edges 13 ns to 20 ns earlier than the benches' own decks at those
+corners, and three long notch runs started with breakpoints at those times were stopped. Fix: the
+benches find the edges from their own deck at the run's corner, and the comparisons in the design
+review name only runs whose deck sets the corner's supply last, as signoff's decks do.
