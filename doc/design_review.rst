@@ -304,11 +304,10 @@ specification would fail, and *margin* where only margin is lost.
        at a fifth of the CPU (``make capacitance-clkgen``). Those records were taken while ngspice
        stepped over the clock generator's edges, which also made the records wander and reset the
        sequencer at ss_cold, and the benches now set breakpoints around the edges.
-       With the edges resolved (run R), the extracted core at ss_cold reads 76.6 dB over a
-       1200-cycle record, 2.6 dB deeper than the same window of run N, and the model on its input
-       is 1.7 dB pessimistic, so the transistor figures themselves move by more than the gap, and
-       full-length resolved runs at every corner are needed to read the model to 0.5 dB; those
-       at tt, ss_hot and ff_hot had not finished.
+       With the edges resolved (run R, 1200-cycle records), ss_hot reads 73.50 dB against 73.41
+       stepped, with 0.1 uV of wander, and the model stays 0.93 dB optimistic; ss_cold reads
+       76.59 dB against 74.01 stepped, but wanders by 1.0 uV, 3% of its notch tone, so it is not
+       a reading. The resolved runs at tt and ff_hot had not finished.
        The 0.5 dB aim is not met, and the row stands in the pending list.
      - ``make notch`` (run N of the datasheet), ``make notch-schematic`` (run S2), the model on
        their inputs (M2); model tests of the lag as an offset of lag times o2's rate on a ramp, of

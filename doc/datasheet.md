@@ -207,8 +207,8 @@ blind to time inside a phase").
 | transistors, extracted core, edges stepped over | 73.84 | 73.87 (1340 cycles) | 73.47 | 72.15 (wander 1.81 uV) | N |
 | model on the same input, extracted core | 74.77 | 74.88 | 74.44 | 73.07 | N, M2 |
 | the same, charges with the clock generator's edges | 74.66 | 74.58 | 74.14 | 73.07 | N, M2 |
-| transistors, extracted core, edges resolved, 1200 cycles | not finished | 76.59 (wander 1.01 uV) | not finished | not finished | R |
-| model on the same input, extracted core, 1200 cycles | | 74.87 | | | R, M2 |
+| transistors, extracted core, edges resolved, 1200 cycles | not finished | 76.59 (wander 1.01 uV) | 73.50 (wander 0.10 uV) | not finished | R |
+| model on the same input, extracted core, 1200 cycles | | 74.87 | 74.43 | | R, M2 |
 | transistors, edges stepped over, the same 1200 cycles | 77.63 (wander) | 74.01 | 73.41 | | N, M2 |
 
 The transistors' records of runs S2 and N were taken while ngspice stepped over the clock
@@ -225,14 +225,14 @@ capacitance bench, kz comes out 0.040%, 0.031% and 0.029% higher at tt, ss_cold 
 the same at 16:05 UTC), and the gap narrows to 0.7 dB to 0.9 dB. The model keeps the pulses, at a
 fifth of the CPU. On the schematic core the model agrees within 0.2 dB at tt and ss_hot and is
 1.0 dB optimistic at ss_cold and 1.1 dB at ff_hot, where the record wanders most.
-With ngspice made to resolve the clock generator's edges (run R), the extracted core at ss_cold
-reads 76.59 dB over a record of 1200 cycles from 400 after hold opens, 2.6 dB deeper than the same
-window of run N, with 3.6e-5 less both in phase and in quadrature, and the model on its
-input is now 1.7 dB pessimistic. So the edges that ngspice stepped over moved the transistors'
-notch by more than the whole gap between them and the model, and the comparison cannot yet be read
-to 0.5 dB. That record wanders by 1.0 uV rms, 3% of its notch tone and over the bench's check,
-where the same window of run N wandered by 0.29 uV, so the edges are not the only source of it.
-The runs of R at tt, ss_hot and ff_hot had not finished when this was written.
+With ngspice made to resolve the clock generator's edges (run R), the extracted core at ss_hot
+reads 73.50 dB over a record of 1200 cycles from 400 after hold opens, against 73.41 dB over the
+same window of run N, both wandering by only 0.1 uV, and the model on its input stays 0.93 dB
+optimistic. At ss_cold the resolved record reads 76.59 dB, 2.6 dB deeper than the same window of
+run N (74.01 dB), with 3.6e-5 less both in phase and in quadrature, and the model is 1.7 dB
+pessimistic there; but that record wanders by 1.0 uV rms, 3% of its notch tone and over the
+bench's check, where run N's window wandered by 0.29 uV, so it cannot be read to 0.5 dB. The runs
+of R at tt and ff_hot had not finished when this was written.
 
 - N: `make notch` at 380cc32, started 2026-12-25 12:28 UTC, about 95 min of ngspice CPU a corner.
   The runs at ss_cold and ss_hot finished their transients and were stopped in the model's part.
@@ -244,7 +244,8 @@ The runs of R at tt, ss_hot and ff_hot had not finished when this was written.
 - R: the notch deck with breakpoints every 0.5 ns from 2 ns before to 2 ns after each group of
   the clock generator's edges. At ss_cold through the benches' own `tones.run` of 7f39fa6 (the short
   run for the edges, then the deck cut to 1612 cycles), started 2026-12-25 17:58 UTC, 94.8 min of
-  CPU; it found the groups 4.65 ns, 43.4 ns and 109.5 ns after each clock edge. Scratch runs.
+  CPU; it found the groups 4.65 ns, 43.4 ns and 109.5 ns after each clock edge. The same at ss_hot,
+  103.4 min of CPU, groups at 4.35 ns, 40.8 ns and 102.8 ns. Scratch runs.
 
 ## Notch depth and OTA gain
 
