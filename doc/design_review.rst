@@ -304,10 +304,12 @@ specification would fail, and *margin* where only margin is lost.
        at a fifth of the CPU (``make capacitance-clkgen``). Those records were taken while ngspice
        stepped over the clock generator's edges, which also made the records wander and reset the
        sequencer at ss_cold, and the benches now set breakpoints around the edges.
-       With the edges resolved (run R, 1200-cycle records), ss_hot reads 73.50 dB against 73.41
-       stepped, with 0.1 uV of wander, and the model stays 0.93 dB optimistic; ss_cold reads
+       With the edges resolved (run R, 1200-cycle records), tt reads 74.41 dB with 0.16 uV of
+       wander (1.65 uV stepped) and the model is 0.36 dB optimistic there, within the aim;
+       ss_hot reads 73.50 dB against 73.41 stepped, with 0.1 uV of wander, and the model stays
+       0.93 dB optimistic; ss_cold reads
        76.59 dB against 74.01 stepped, but wanders by 1.0 uV, 3% of its notch tone, so it is not
-       a reading. The resolved runs at tt and ff_hot had not finished.
+       a reading. The resolved run at ff_hot had not finished.
        The 0.5 dB aim is not met, and the row stands in the pending list.
      - ``make notch`` (run N of the datasheet), ``make notch-schematic`` (run S2), the model on
        their inputs (M2); model tests of the lag as an offset of lag times o2's rate on a ramp, of

@@ -207,9 +207,9 @@ blind to time inside a phase").
 | transistors, extracted core, edges stepped over | 73.84 | 73.87 (1340 cycles) | 73.47 | 72.15 (wander 1.81 uV) | N |
 | model on the same input, extracted core | 74.77 | 74.88 | 74.44 | 73.07 | N, M2 |
 | the same, charges with the clock generator's edges | 74.66 | 74.58 | 74.14 | 73.07 | N, M2 |
-| transistors, extracted core, edges resolved, 1200 cycles | not finished | 76.59 (wander 1.01 uV) | 73.50 (wander 0.10 uV) | not finished | R |
-| model on the same input, extracted core, 1200 cycles | | 74.87 | 74.43 | | R, M2 |
-| transistors, edges stepped over, the same 1200 cycles | 77.63 (wander) | 74.01 | 73.41 | | N, M2 |
+| transistors, extracted core, edges resolved, 1200 cycles | 74.41 (wander 0.16 uV) | 76.59 (wander 1.01 uV) | 73.50 (wander 0.10 uV) | not finished | R |
+| model on the same input, extracted core, 1200 cycles | 74.77 | 74.87 | 74.43 | | R, M2 |
+| transistors, edges stepped over, the same 1200 cycles | 77.63 (wander 1.65 uV) | 74.01 | 73.41 | | N, M2 |
 
 The transistors' records of runs S2 and N were taken while ngspice stepped over the clock
 generator's edges (Design failures, "Long runs stepped over the clock generator's edges"). Their
@@ -225,14 +225,17 @@ capacitance bench, kz comes out 0.040%, 0.031% and 0.029% higher at tt, ss_cold 
 the same at 16:05 UTC), and the gap narrows to 0.7 dB to 0.9 dB. The model keeps the pulses, at a
 fifth of the CPU. On the schematic core the model agrees within 0.2 dB at tt and ss_hot and is
 1.0 dB optimistic at ss_cold and 1.1 dB at ff_hot, where the record wanders most.
-With ngspice made to resolve the clock generator's edges (run R), the extracted core at ss_hot
-reads 73.50 dB over a record of 1200 cycles from 400 after hold opens, against 73.41 dB over the
-same window of run N, both wandering by only 0.1 uV, and the model on its input stays 0.93 dB
+With ngspice made to resolve the clock generator's edges (run R), the extracted core at tt reads
+74.41 dB over a record of 1200 cycles from 400 after hold opens, and its wander falls from 1.65 uV
+(the same window of run N) to 0.16 uV, so at tt the stepped edges were the wander. The model on
+its input is 0.36 dB optimistic there, with the quadrature within 3e-6 and 2.3e-5 more in phase in
+the transistors. At ss_hot the resolved run
+reads 73.50 dB against 73.41 dB over the same window of run N, both wandering by only 0.1 uV, and the model on its input stays 0.93 dB
 optimistic. At ss_cold the resolved record reads 76.59 dB, 2.6 dB deeper than the same window of
 run N (74.01 dB), with 3.6e-5 less both in phase and in quadrature, and the model is 1.7 dB
 pessimistic there; but that record wanders by 1.0 uV rms, 3% of its notch tone and over the
 bench's check, where run N's window wandered by 0.29 uV, so it cannot be read to 0.5 dB. The runs
-of R at tt and ff_hot had not finished when this was written.
+of R at ff_hot had not finished when this was written and was stopped.
 
 - N: `make notch` at 380cc32, started 2026-12-25 12:28 UTC, about 95 min of ngspice CPU a corner.
   The runs at ss_cold and ss_hot finished their transients and were stopped in the model's part.
@@ -245,7 +248,8 @@ of R at tt and ff_hot had not finished when this was written.
   the clock generator's edges. At ss_cold through the benches' own `tones.run` of 7f39fa6 (the short
   run for the edges, then the deck cut to 1612 cycles), started 2026-12-25 17:58 UTC, 94.8 min of
   CPU; it found the groups 4.65 ns, 43.4 ns and 109.5 ns after each clock edge. The same at ss_hot,
-  103.4 min of CPU, groups at 4.35 ns, 40.8 ns and 102.8 ns. Scratch runs.
+  103.4 min of CPU, groups at 4.35 ns, 40.8 ns and 102.8 ns, and at tt, 111.4 min, groups at
+  3.83 ns, 24.2 ns and 57.9 ns. Scratch runs.
 
 ## Notch depth and OTA gain
 

@@ -354,9 +354,10 @@ to 2 ns after each group of edges in the long run. In the scratch deck that reso
 swing from 10% to 90% (0.2 ns to 0.9 ns), left the output within 0.06 uV of the grid's, and cost
 1.2 to 1.35 times the plain run's CPU, against 4 times for the grid (scratch runs of 2026-12-25,
 16:45 to 17:05 UTC). The clock generator's inner stages switch before its outputs and still fall
-between breakpoints. Through the benches' own code, 1612 cycles with the edges resolved read the
-notch within 0.09 dB of the same window of the stepped run at ss_hot, and 2.6 dB deeper at ss_cold,
-where the resolved record wanders by 1.0 uV (run R of the datasheet).
+between breakpoints. Through the benches' own code, 1612 cycles with the edges resolved took the
+wander at tt from 1.65 uV to 0.16 uV, read the notch within 0.09 dB of the stepped run at ss_hot,
+and 2.6 dB deeper at ss_cold, where the resolved record still wanders by 1.0 uV (run R of the
+datasheet).
 
 ## Scratch decks at another corner's supply
 
