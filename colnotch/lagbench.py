@@ -22,9 +22,8 @@ import numpy as np
 
 from colnotch import capbench, runfiles
 
-TOP = Path(__file__).resolve().parent.parent / "ip" / "colnotch.spice"
 CELL = "colnotch_lag"
-PHASES = ("p1", "p1_n", "p1d", "p1d_n", "p2", "p2_n", "p2d", "p2d_n", "hold", "hold_n")
+PHASES = capbench.CLOCKS + ("hold", "hold_n")
 # Blocks that the ideal phases replace
 REPLACED = ("xseq", "xclkgen")
 DECK = "lag.sp"
@@ -52,7 +51,7 @@ class LagError(runfiles.RunError):
 def top_without_clocks(text=None):
     """colnotch's top level as colnotch_lag, with the phases and hold as ports in place of the
     sequencer and clock generator."""
-    text = TOP.read_text() if text is None else text
+    text = capbench.TOP.read_text() if text is None else text
     lines = text.splitlines()
     start = [i for i, line in enumerate(lines) if re.match(r"\.subckt\s+colnotch\s", line, re.I)]
     if len(start) != 1:
@@ -103,13 +102,9 @@ def deck(header, netlist, vdd, timing=capbench.Timing()):
              f"Ven en 0 {number(vdd)}",
              f"Vvcm vcm_src 0 {number(vcm)}",
              "Rvcm vcm_src vcm 100",
-             "Vclk clk 0 0"]
-    for phase in ("p1", "p2"):
-        for delayed in (False, True):
-            name = phase + ("d" if delayed else "")
-            lines.append(capbench.phase_source(name, timing, phase, delayed, vdd, 0.0))
-            lines.append(capbench.phase_source(name + "_n", timing, phase, delayed, 0.0, vdd))
-    lines += [f"Vhold hold 0 pwl(0 {number(vdd)} {number(release)} {number(vdd)} "
+             "Vclk clk 0 0",
+             *capbench.clock_sources(timing, vdd, "ideal"),
+             f"Vhold hold 0 pwl(0 {number(vdd)} {number(release)} {number(vdd)} "
               f"{number(release + timing.edge)} 0)",
               f"Vhold_n hold_n 0 pwl(0 0 {number(release)} 0 {number(release + timing.edge)} "
               f"{number(vdd)})",

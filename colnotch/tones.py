@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from colnotch import calc, model, runfiles, step
+from colnotch import calc, capbench, model, runfiles, step
 
 # The poles' transient, fitted as a damped mode z^n, starts from the designed poles.
 START_POLE_HZ = calc.POLE_FREQUENCY
@@ -85,7 +85,7 @@ class Record:
 # the sequencer's flip-flop has been solved into reset. So a short run first finds where the
 # phases switch, on a grid of breakpoints every 0.5 ns over the 130 ns after each clock edge, and
 # the long run sets breakpoints every 0.5 ns from 2 ns before to 2 ns after each group of edges.
-PHASE_NETS = ("p1", "p1_n", "p1d", "p1d_n", "p2", "p2_n", "p2d", "p2d_n")
+PHASE_NETS = capbench.CLOCKS
 EDGE_CYCLES = 24
 EDGE_WINDOW_S = 130e-9
 GRID_S = 0.5e-9

@@ -17,7 +17,7 @@ def test_top_without_clocks_drops_the_sequencer_and_clock_generator():
 
 
 def test_top_without_clocks_refuses_a_top_level_without_them():
-    text = lagbench.TOP.read_text()
+    text = capbench.TOP.read_text()
     without = "\n".join(line for line in text.splitlines() if not line.startswith("xclkgen"))
     with pytest.raises(runfiles.RunError):
         lagbench.top_without_clocks(without)
