@@ -316,6 +316,12 @@ specification would fail, and *margin* where only margin is lost.
        the left plates' lead as a moved input, of s2's branches leaving linearly in the lead, and
        of rates of another shape; lag bench tests of its deck and of its reading against a still
        base; tone tests of the clock edges' groups and breakpoints.
+   * - D1
+     - Settling of 2.5 cycles was given without vcm's source (100 Ohm in the benches), and the
+       output as 0.6 V differential, which pulses exceed.
+     - note
+     - The datasheet's ports and enable sequence name the source and the largest output.
+     - Datasheet.
 
 Suspect runs for G8
 -------------------

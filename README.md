@@ -211,8 +211,9 @@ and the drawn wiring adds about 0.33% to every capacitor, so the ratios hold. Th
 
 The peaks are the largest differential value at any time point of the 200 held cycles, so they
 include the switching spikes. Sampled at the end of each p2, the step moves out1 by 0.550 V and out2
-by 0.591 V at all four corners (run started 2026-12-24 06:52), within the 0.6 V differential of
-the swing budget and as the calculator gives.
+by 0.591 V at all four corners (run started 2026-12-24 06:52), as the calculator gives. That is the
+step's level, not a bound on the output, because pulses and other inputs within full scale swing
+it further (datasheet, "Ports").
 
 The step error is the worst deviation, over 200 cycles, of the output sampled at the end of p2
 from the difference equation of the core's MIM devices as ngspice evaluates them at that corner.

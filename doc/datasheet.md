@@ -19,11 +19,26 @@ integrators leak, the zeros move inside the circle and the depth is about the ga
 |---|---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V | analog and logic supply |
 | ibias | input | 10 uA into the pin | bias reference, sunk by a diode-connected NMOS |
-| vcm | input | vdd/2 | output common mode, normally the ADC's reference |
+| vcm | input | vdd/2 from a low-impedance source (100 Ohm in the whole-filter benches) | output common mode, normally the ADC's reference |
 | en | input | CMOS, vdd | enable, asynchronous; must be low while vdd ramps |
 | clk | input | CMOS, vdd, 128 kHz | sampling clock, 50% duty cycle |
 | inp, inn | input | common mode vcm, 1.2 V differential full scale | signal input, into the unswitched I and through a transmission gate onto G's left plate in p2 |
-| outp, outn | output | common mode vcm, 0.6 V differential | filtered output, valid at the end of p2 (clk low) |
+| outp, outn | output | common mode vcm, 0.6 Vpp differential for a full-scale sine in the passband, up to 0.712 V differential peak for steps and pulses within full scale | filtered output, valid at the end of p2 (clk low) |
+
+The input's full scale is 1.2 Vpp differential, with inp - inn between -0.6 V and +0.6 V. The
+passband gain of 0.5 puts a full-scale sine at 0.6 Vpp differential on the outputs, but steps and
+pulses swing them further, because the filter is a high-pass notch with its poles at a Q of 0.726.
+A full-scale step moves the output by about 0.6 V at once, from wherever the input's history has
+left it. The largest output that any input within full scale can give is 0.6 V times the sum of the
+magnitudes of the impulse response. For the ideal difference equations of the drawn capacitors that
+is 0.712 V differential at the end of p2 (0.356 V a side from vcm), reached by an input that
+switches between the ends of its range at the impulse response's sign changes, counted back from
+the sample. A full-scale pulse of 208 cycles (1.6 ms), after the input has settled at the other
+end, gives 0.705 V, because by the pulse's second edge the output has swung back through vcm to
+0.11 V on the other side, and the edge starts from there. These figures come from the calculator's
+`ideal_response` at nominal cap, and cap low and high move them by less than 0.1 mV (scratch
+calculation of 2026-12-26). The step rows drive the output to 0.59 V, and no transistor run of the
+whole filter in the project has gone further.
 
 ## Operating conditions
 
@@ -46,9 +61,15 @@ sequencer passes it through two flip-flops on falling clk edges and then raises 
 the clock generator with a whole p2. hold is asserted from reset until 8 cycles of run have passed:
 during hold each summing node is tied to vcmi, each OTA's outputs are shorted together and the CMFB
 sense capacitors are precharged, so both integrators start from zero charge. hold opens at the end
-of p1 in the tenth falling clk edge after en rose. The output common mode is settled within 2.5
-cycles of en at every corner. en low clears run and hold at once, without a clock edge, and a new
-enable repeats the sequence.
+of p1 in the tenth falling clk edge after en rose. With vcm from a low-impedance source (100 Ohm in
+the enable bench), both OTAs' output common mode is within 5 mV of its final level, and stays
+there, from 2.5 cycles after en rises at every corner (2.43 cycles at worst, at ss, run A). en low
+clears run and hold at once, without a clock edge, and a new enable repeats the sequence.
+
+A source of higher impedance settles more slowly. During hold the CMFBs' precharge switches tie
+both OTAs' outputs to vcm, so the OTAs' common-mode output current flows in the vcm pin and moves
+vcm for the whole of hold, and after hold opens the switched-capacitor CMFB needs several cycles to
+pull the output common mode back. A divider for vcm should therefore be buffered.
 
 | Step | Falling clk edges after en rises |
 |---|---|
