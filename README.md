@@ -301,10 +301,12 @@ user, 52.1 s system), as before these benches. Run D, at 7f39fa6 with the model'
 sampling instants (started 17:59 UTC), passed the same way with 354 tests in 27 min 34 s and
 138.3 min of CPU (137 min 23.2 s user, 52.9 s system), with four long notch runs beside it for all
 of its time, so its CPU figure is on the high side. The model's lag bench adds about 4 s of CPU to
-each model run, and working out each phase's slopes once saves about 13 s of its Icarus run. The
-last clean-clone run, at 60ad737 (started 20:07 UTC, nothing else running), passed the same way with
-354 tests in 15 min 45 s and 110.7 min of CPU (`times`: 109 min 56.2 s user, 46.9 s system), within
-the 150 minutes.
+each model run, and working out each phase's slopes once saves about 13 s of its Icarus run. A
+clean-clone run at 60ad737 (started 20:07 UTC, nothing else running) passed the same way with 354
+tests in 15 min 45 s and 110.7 min of CPU (`times`: 109 min 56.2 s user, 46.9 s system). The last
+clean-clone run, at 0511828 with the same code and only documents changed (started 2026-12-26
+05:30 UTC, nothing else running), passed the same way with 354 tests in 15 min 40 s and 106.0 min
+of CPU (`times`: 105 min 4.2 s user, 55.4 s system), within the 150 minutes.
 
 The THD and notch benches stay out of CI. One corner of either took about an hour of CPU on the
 extracted core (`transistor_cpu_min` and `cpu_min` in each run's output, listed in the datasheet),
