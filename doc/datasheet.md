@@ -37,8 +37,9 @@ the sample. A full-scale pulse of 208 cycles (1.6 ms), after the input has settl
 end, gives 0.705 V, because by the pulse's second edge the output has swung back through vcm to
 0.11 V on the other side, and the edge starts from there. These figures come from the calculator's
 `ideal_response` at nominal cap, and cap low and high move them by less than 0.1 mV (scratch
-calculation of 2026-12-26). The step rows drive the output to 0.59 V, and no transistor run of the
-whole filter in the project has gone further.
+calculation of 2026-12-26). The step rows drive the output sampled at the end of p2 to 0.591 V
+(step bench at every corner, run started 2026-12-24 06:52), and no transistor run of the whole
+filter in the project has gone further.
 
 ## Operating conditions
 
